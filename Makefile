@@ -8,9 +8,9 @@ export PDK_ROOT PDK
 
 CELLS    := rudek_chop rudek_ota rudek_trim rudek_inj rudek_scf rudek_comp rudek_clk
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LOGIC    := build/rtl/rudek_cal.vvp
+LOGIC    := build/rtl/rudek_cal.so build/rtl/rudek_sel.so
 
-.PHONY: all netlist rtl channel test unit logic signoff pending plots clean
+.PHONY: all netlist rtl channel standin test unit logic signoff pending plots clean
 
 all: channel
 
@@ -30,9 +30,17 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # ----------------------------------------------------------------------------
 # Search logic for d_cosim
 # ----------------------------------------------------------------------------
-$(LOGIC): rtl/rudek_cal.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+# Verilated through ngspice's vlnggen script, which names the library after its
+# first .v argument, so the sources are linked in under that ending.
+build/rtl/rudek_cal.so: rtl/rudek_cal.sv rtl/rudek_sel.sv
+build/rtl/rudek_sel.so: rtl/rudek_sel.sv
+
+build/rtl/%.so:
+	@rm -rf build/rtl/$* && mkdir -p build/rtl/$*
+	cd build/rtl/$* && for source in $^; do ln -s ../../../$$source $$(basename $$source .sv).v; done && \
+	    ngspice vlnggen $(notdir $(^:.sv=.v)) > vlnggen.log 2>&1
+	@test -f build/rtl/$*/$*.so || { cat build/rtl/$*/vlnggen.log; echo "no library $*.so"; exit 1; }
+	cp build/rtl/$*/$*.so $@
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -40,9 +48,21 @@ $(LOGIC): rtl/rudek_cal.sv
 channel: netlist rtl
 	signoff sim signoff/rudek.toml channel --corner tt --samples 0
 
+# The channel rows at ss_cold stand on the pending list because ngspice stops that
+# transient at one clock edge; this runs the same deck with the host clock DELAY later
+# than 0.8003 us. Its figures are a stand-in and are never a sign-off.
+DELAY ?= 0.80031u
+standin: netlist rtl
+	@mkdir -p build/standin
+	sed 's/pulse(0 {vdd} 0.8003u /pulse(0 {vdd} $(DELAY) /' benches/channel.sp > build/standin/channel.sp
+	@grep -q 'pulse(0 {vdd} $(DELAY) ' build/standin/channel.sp || { echo "no host clock in benches/channel.sp"; exit 1; }
+	printf 'include = "signoff/rudek.toml"\n\n[[bench]]\nname    = "channel_standin"\ndeck    = "build/standin/channel.sp"\nminutes = 80\n' \
+	    > build/standin/standin.toml
+	signoff sim build/standin/standin.toml channel_standin --corner ss_cold --samples 0
+
 logic: rtl
 	@mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_rudek_cal.vvp rtl/tb_rudek_cal.sv rtl/rudek_cal.sv
+	iverilog -g2012 -o build/rtl/tb_rudek_cal.vvp rtl/tb_rudek_cal.sv rtl/rudek_cal.sv rtl/rudek_sel.sv
 	vvp -n build/rtl/tb_rudek_cal.vvp | tee build/rtl/tb_rudek_cal.log
 	@grep -q '^failures = 0$$' build/rtl/tb_rudek_cal.log || { echo "logic testbench failed"; exit 1; }
 

@@ -32,6 +32,11 @@ def read_table(path):
         raise WaveformError(f"{path}: non-finite sample")
     if np.any(np.diff(data[:, 0]) < 0):
         raise WaveformError(f"{path}: time is not monotonic")
+
+    # ngspice writes two points at one time at a breakpoint; keep the later one, so
+    # that slopes and interpolation never divide by a zero time step
+    later = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[later]
     return {name: data[:, column] for column, name in enumerate(header)}
 
 

@@ -7,8 +7,7 @@
 
 * supply ramped in 1 us, reset released at the end of the ramp
 vsupply  supply  0      pwl(0 0 1u {vdd})
-rvdd     supply  vdd    2
-rvss     vss     0      2
+xrail    supply  vdd    vss     host_rail
 vreset   rstsrc  0      pwl(0 0 1u 0 1.005u {vdd})
 rreset   rstsrc  rst_n  1k
 
@@ -36,7 +35,7 @@ ct2   trim2 vss  10f
 ct3   trim3 vss  10f
 ct4   trim4 vss  10f
 
-.option method=trap reltol=1e-4 trtol=1
+.option method=trap reltol=1e-4 trtol=7
 .control
 save v(xdut.xcore.f) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 20n 1.93m 0 100n

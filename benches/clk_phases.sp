@@ -2,18 +2,24 @@
 * clk_phases.sp    Dead times and current of the clock phases
 * ============================================================================
 
+.include spice/rudek_logic.spice
+.include benches/lib/drive.spice
+
 * supply
 vsup   vsup  0     {vdd}
 rsup   vsup  vdd   2
 vgnd   vss   0     0
 
-* clock and cal, 5 ns edges through 1 kOhm
-vclk   clks  0     pulse(0 {vdd} 1u 5n 5n 1.995u 4u)
+* clock and cal, 5 ns edges through 1 kOhm, clock edges off the d_cosim breakpoints
+vclk   clks  0     pulse(0 {vdd} 1.3003u 5n 5n 1.995u 4u)
 rclk   clks  clk   1k
 vcal   cals  0     pulse(0 {vdd} 17u 5n 5n 10u 20u)
 rcal   cals  cal   1k
 
-xdut   vdd vss clk cal ck1 ck2 ci1 ci2 p1 p2 p3 p4 fclk rudek_clk
+* pair select from the search logic's own flops and buffers
+xsel   vdd vss fclk sel1 sel2  host_logic_select
+
+xdut   vdd vss clk cal sel1 sel2 ck1 ck2 ci1 ci2 p1 p2 p3 p4 fclk rudek_clk
 
 * switch bias level
 vsw    sw    0     0.3
@@ -45,7 +51,7 @@ xwp4   vss p4 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 * fclk: logic flop clock inputs
 xwf    vss fclk vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-.save v(vsup) v(ck1) v(ck2) v(p1) v(p2) v(p3) v(p4) v(ci1) v(ci2) v(cal) i(vsup)
+.save v(vsup) v(ck1) v(ck2) v(p1) v(p2) v(p3) v(p4) v(ci1) v(ci2) v(cal) v(sel1) v(sel2) i(vsup)
 .option method=trap reltol=1e-4 trtol=1
 .tran 20n 25u 0 100n
 
@@ -67,8 +73,8 @@ let p_high  = ((v(p1) gt h) and (v(p2) gt h)) or ((v(p2) gt h) and (v(p3) gt h))
 let dead_min = 1
 let dead_max = -1
 let found = 0
-let edge = 5u
-while edge lt 23.5u
+let edge = 5.3003u
+while edge lt 23.8u
   let t_from = edge - 0.1u
   let t_to   = edge + 0.5u
   meas tran w_ck_low  integ ck_low  from=$&t_from to=$&t_to
@@ -93,6 +99,30 @@ while edge lt 23.5u
   let edge = edge + 2u
 end
 
+* select edges: after the phase that they steer has ended, and well before it starts again
+let on1 = (v(p1) gt h) or (v(p3) gt h)
+let on2 = (v(p2) gt h) or (v(p4) gt h)
+let sel_after = 1
+let sel_before = 1
+let edges = 0
+foreach line 1 2
+  let k = 1
+  while k le 4
+    meas tran tsel when v(sel$line)=$&h cross=$&k td=5u
+    let t_from = tsel - 1u
+    meas tran tend  when on$line=0.5 fall=1 td=$&t_from
+    meas tran tnext when on$line=0.5 rise=1 td=$&tsel
+    if tsel - tend lt sel_after
+      let sel_after = tsel - tend
+    end
+    if tnext - tsel lt sel_before
+      let sel_before = tnext - tsel
+    end
+    let edges = edges + 1
+    let k = k + 1
+  end
+end
+
 * ci gated off in cal
 meas tran ci1_cal max v(ci1) from=18u to=25u
 meas tran ci2_cal max v(ci2) from=18u to=25u
@@ -105,6 +135,12 @@ if found ne 10
   echo "dead-time windows missing"
   quit 1
 end
+if edges ne 8
+  echo "select edges missing"
+  quit 1
+end
+let sel_after_ns  = sel_after * 1e9
+let sel_before_us = sel_before * 1e6
 let dead_min_ns = dead_min * 1e9
 let dead_max_ns = dead_max * 1e9
 let i_clk_ua    = -i_avg * 1e6
@@ -118,5 +154,7 @@ echo "dead_max_ns = $&dead_max_ns"
 echo "i_clk_ua = $&i_clk_ua"
 echo "ci_cal_mv = $&ci_cal_mv"
 echo "ci_run_v = $&ci_run_v"
+echo "sel_after_ns = $&sel_after_ns"
+echo "sel_before_us = $&sel_before_us"
 .endc
 .end

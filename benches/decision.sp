@@ -6,16 +6,14 @@
 
 * supplies
 vsupply  supply  0      {vdd}
-rvdd     supply  vdd    2
-rvss     vss     0      2
+xrail    supply  vdd    vss     host_rail
 
 xbath    vref    elp    eln     host_bath
 
 * calibration from 5 us, RAMP at VREF + 150 mV
 vramp    rampsrc vref   0.15
 rramp    rampsrc ramp   1k
-vclk     clksrc  0      pulse(0 {vdd} 0 5n 5n 1.995u 4u)
-rclk     clksrc  clk    1k
+xclock   clk    host_clock
 vcal     calsrc  0      pwl(0 0 5u 0 5.005u {vdd})
 xdcal    calsrc  cal    vdd vss  drive
 
@@ -30,13 +28,14 @@ vlow     low     0      0
 xdh      low     half   vdd vss  drive
 xde      low     en     vdd vss  drive
 
-xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half out fclk rudek_core
+xsel     vdd vss sel1 sel2  host_select
+xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
 * F starts at VREF, so the filter needs no long settling
 .ic v(xdut.f)=0.3
 
-.option method=trap reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4
 .control
 save v(xdut.f) v(out)
 tran 20n 900u 0 100n

@@ -6,8 +6,7 @@
 
 * supplies
 vsupply  supply  0      {vdd}
-rvdd     supply  vdd    2
-rvss     vss     0      2
+xrail    supply  vdd    vss     host_rail
 
 * bath reference, 1 mV differential step at 100 us
 xbath    vref    elp    eln     host_bath vin=1m tstep=100u
@@ -15,17 +14,17 @@ xbath    vref    elp    eln     host_bath vin=1m tstep=100u
 * host signals, preset code 10000
 vramp    rampsrc vref   0.15
 rramp    rampsrc ramp   1k
-vclk     clksrc  0      pulse(0 {vdd} 0 5n 5n 1.995u 4u)
-rclk     clksrc  clk    1k
+xclock   clk    host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16
 
-xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half out fclk rudek_core
+xsel     vdd vss sel1 sel2  host_select
+xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
 * F starts at VREF, so the filter needs no long settling
 .ic v(xdut.f)=0.3
 
-.option method=trap reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4
 .control
 save v(xdut.f) v(vref)
 tran 20n 420u 0 100n

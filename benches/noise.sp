@@ -6,8 +6,7 @@
 
 * supplies
 vsupply  supply  0      {vdd}
-rvdd     supply  vdd    2
-rvss     vss     0      2
+xrail    supply  vdd    vss     host_rail
 
 * bath reference; the electrode resistors are noiseless so that the figure is the channel's own
 vref     refsrc  0      0.3
@@ -25,7 +24,12 @@ vclk     clksrc  0      {vdd}
 rclk     clksrc  clk    1k
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16
 
-xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half out fclk rudek_core
+* pair select held, as the logic holds it with the clock stopped
+vsel     selsrc  0      {vdd}
+xds1     selsrc  sel1   vdd vss  drive
+xds2     selsrc  sel2   vdd vss  drive
+
+xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
 .control

@@ -6,8 +6,7 @@
 
 * supplies
 vsupply  supply  0      {vdd}
-rvdd     supply  vdd    2
-rvss     vss     0      2
+xrail    supply  vdd    vss     host_rail
 
 xbath    vref    elp    eln     host_bath
 
@@ -16,17 +15,17 @@ vramp    rampsrc vref   pwl(0 -0.2 10u -0.2 90u 0.2 90.1u -0.2 100u -0.2) r=0
 rramp    rampsrc ramp   1k
 ven      ensrc   0      pulse(0 {vdd} 10u 5n 5n 80u 100u)
 ren      ensrc   en     1k
-vclk     clksrc  0      pulse(0 {vdd} 0 5n 5n 1.995u 4u)
-rclk     clksrc  clk    1k
+xclock   clk    host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half cal enunused  host_code code=16 halfon=1
 
-xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half out fclk rudek_core
+xsel     vdd vss sel1 sel2  host_select
+xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
 * F starts at VREF, so the filter needs no long settling
 .ic v(xdut.f)=0.3
 
-.option method=trap reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4
 .control
 save i(vsupply) v(supply) v(xdut.f)
 tran 20n 220u 0 100n

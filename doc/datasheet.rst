@@ -30,7 +30,7 @@ The host drives the pins below, each through the source impedance given.
 =========  ========================================  ===========================
 Pin        Level                                     Source in the benches
 =========  ========================================  ===========================
-VDD, VSS   1.2 V (1.08 V to 1.32 V), ramped in 1 us  2 Ohm series
+VDD, VSS   1.2 V (1.08 V to 1.32 V), ramped in 1 us  core rail, see below
 ELP, ELN   VREF +- 2 mV                              20 kOhm each
 VREF       0.30 V, bath potential and ramp zero      1 kOhm with 100 nF
 RAMP       VREF +- 0.2 V, VREF + 150 mV in the search 1 kOhm
@@ -40,6 +40,9 @@ OUT        comparator, high while RAMP is above F    10 fF load
 DONE, ERR  end of search, code at 0 or 31            10 fF load
 TRIM[4:0]  selected code                             10 fF load
 =========  ========================================  ===========================
+
+The supply is modelled as the MCU's core rail: the regulator with 1 Ohm of output
+resistance, 100 nF of decoupling beside it, and 0.1 Ohm in each of the VDD and VSS leads.
 
 3. Operation
 ------------

@@ -129,3 +129,153 @@ Each was run on the shortest bench that shows it.
        divider nodes are held at VREF while CAL is low, so the floating gates follow
        VREF as it settles.
      - ``channel``: VREF ramps from zero through 1 kOhm and 100 nF with the supply.
+
+3. Findings on the first circuit
+--------------------------------
+
+The first whole circuit was reviewed from its netlists and benches and from short runs of
+its benches at each corner. The table lists each finding with the run that covers it and
+the state of that run. Figures are from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and state
+   * - 12
+     - The channel, filter, decision, power and ripple transients stopped with
+       "timestep too small" at a clock edge at tt and ss_cold, so their rows had no
+       value. The trigger is the kit's gate-current model at switching storage cells
+       and at least one other place.
+     - blocker
+     - The toggle flip-flop left ``rudek_clk``; the pair select lines come from the
+       search logic. The benches model the supply as the MCU's core rail with its
+       decoupling capacitor.
+     - Counts in ``doc/failures.rst``, entry 12. The block benches ran to their end at
+       every corner tried (filter at ss_cold 8 of 8 clock delays with Gear
+       integration); the channel ran to its end at tt and ff_hot in every run and stops
+       at ss_cold at 204.8 us, so its ss_cold rows stay on ``signoff/pending``
+       (``rudek:spec:main``, a 'tool:' row with ``make standin`` standing in).
+   * - 13
+     - One channel run cost about 40 CPU minutes, too much for twelve runs in CI on two
+       cores.
+     - major
+     - Open. The truncation tolerance at its default (trtol 7) did not change the
+       channel's steps.
+     - Open. A channel run costs 34 to 40 CPU minutes (2037 to 2408 s at tt,
+       1947 to 2245 s at ff_hot, schematic); its step count was the same at trtol 1
+       and 7, so the tolerance bought nothing there. Listed as ``channel_cpu``.
+   * - 14
+     - The gate, switch and wiring capacitance make the injected step 1/95.7 of
+       RAMP - VREF, so the search trims the gain to about 95.7 V/V.
+     - blocker
+     - Open. C_div is to be sized from unit C_inj cells with the gate and switch
+       capacitance counted.
+     - Open, listed. The channel trims to 95.97 V/V at tt and 96.06 V/V at
+       ff_hot (``signoff sim`` of the channel, nominal, schematic), 4 % low as the
+       ratio predicts.
+   * - 15
+     - The trim range is centred on tt; at ff_hot the search ended at codes 24 to 31.
+     - major
+     - Open. Re-centre and widen the range once finding 14 is fixed.
+     - Not run yet. Listed in ``signoff/pending``.
+   * - 16
+     - The residual offset at F reads -16 to +66 uV input-referred at ff_hot against
+       15 uV, and its row is judged at tt alone.
+     - major
+     - Open. The unchopped term is not found yet.
+     - ``review_offset`` (``filter`` over three samples at tt): -77 to +47 uV over the tt samples (``signoff sim`` of the filter bench at tt,
+       schematic), unmet and listed. The row now reads ``untrimmed`` at every corner
+       over its samples.
+   * - 17
+     - The comparator's first-stage mirror starves when RAMP passes F, and its input
+       device loads F with about 2 pF of channel charge.
+     - major
+     - Open. Keep the pair saturated and reshape it; drive F from the filter in every
+       bench.
+     - ``power`` (``conversion_pp_uv``, row ``review_conversion``), listed.
+   * - 18
+     - The kit's schematic MIM capacitor has no plate parasitics, so finding 2 cannot
+       show before layout.
+     - major
+     - Open. Estimated plate parasitics until extraction.
+     - Not run yet. Listed in ``signoff/pending``.
+   * - 19
+     - C3 returns to VSS while VREF still rises at the first decision.
+     - minor
+     - Open. Return C3 to VREF.
+     - Not run yet. Listed in ``signoff/pending``.
+   * - 20
+     - The saturation-margin row covers the OTA at code 16 only.
+     - major
+     - Open. Add the trim, sink and comparator bias devices, at codes 0 and 31.
+     - Not run yet. Listed in ``signoff/pending``.
+   * - 21
+     - The injector, reference mirror, half unit, sinks, CMFB devices and load
+       resistors are not built from matching units.
+     - major
+     - Open. Unit devices before layout.
+     - Not run yet. Listed in ``signoff/pending``.
+   * - 22
+     - The filter time constant exceeds 34.9 us, so a 48-cycle window holds fewer than
+       5.5 time constants.
+     - major
+     - Open. Mend the filter or lengthen the window.
+     - ``review_tau`` (``filter``): 42.3 us at tt and 38.3 us at ff_hot (``signoff sim`` of the filter bench,
+       schematic), unmet and listed.
+   * - 23
+     - The input pair's gate current moves the floating gates during CAL, about
+       74 mV/ms in common mode at ff_hot.
+     - major
+     - Open. Show the drift and the tail headroom at the end of the search.
+     - Not run yet. Listed in ``signoff/pending``.
+
+4. Findings on the clock-block change
+-------------------------------------
+
+Taking the toggle flip-flop out of ``rudek_clk`` changed the architecture, and the change
+was reviewed again by reading it against the requirements and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and state
+   * - 24
+     - A select line launched by the edge that opens its own phase can arrive inside
+       the dead time and let the wrong capacitor take part of a sample.
+     - major
+     - ``sel2`` toggles on the rising edge of fclk as ck2 ends; ``sel1`` copies it on
+       the falling edge as ck1 ends.
+     - ``clk_phases`` (rows ``review_sel_after`` and ``review_sel_before``): met at every corner, the select edge 1.18 ns to 1.20 ns after its phase ends
+       and 2.00 us before it starts again (``signoff sim`` of ``clk_phases``,
+       schematic, with the logic's own flops co-simulated).
+   * - 25
+     - A select line toggled on the falling edge stays unknown in Icarus, because RST_N
+       low from the start gives no reset event.
+     - major
+     - Both select flops are reset; the falling-edge flop copies the one that the
+       reset sets, so its first clocked value is known.
+     - The logic testbench (reset state of both lines, no unknown output, toggle and
+       copy at every edge): failures = 0. ``channel``: both lines come from the logic, and the search ran to DONE at tt and ff_hot.
+   * - 26
+     - The runs that showed the transients finishing moved the select lines in the
+       middle of a phase, not within a nanosecond of the clock edges as the logic does.
+     - major
+     - Counts repeated with the select lines from the logic's own flops.
+     - ``doc/failures.rst``, entry 12: the select edges come from the logic's flops in the channel and in
+       ``clk_phases``, and 20 ns after the clock edges in the block benches.
+   * - 27
+     - A VSS bounce when the transfer switches open shifts F, because C3 returns F to
+       VSS while VREF is referred to the host's ground.
+     - major
+     - Open. C3 to VREF (finding 19); filter and decision runs on a 1 Ohm rail.
+     - Not run yet. Listed in ``signoff/pending``.

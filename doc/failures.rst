@@ -93,3 +93,48 @@ The first channel runs to reach their end (ff_hot, nominal and three samples) ga
 to 96.0 V/V. F falls by 150 mV when CAL ends, and the step came 170 us after DONE, so
 F was still settling, 1.5 to 5.3 mV high, in the window before the step. The step now
 comes 340 us after DONE (nine time constants), and the run is 1.93 ms long.
+
+12. Long transients stopped at clock edges after the flip-flop left the clock cell
+---------------------------------------------------------------------------------
+The toggle flip-flop in ``rudek_clk`` was the first trigger of the stops of entries 8 and
+9: with it, ngspice stopped the long transients at tt and ss_cold whenever the kit's
+gate-current model was on. The flip-flop moved into the search logic as the two pair
+select lines, and the benches now model the supply as the MCU's core rail (regulator,
+100 nF beside it, 0.1 Ohm leads). With the select lines from the logic's flops, co-simulated
+in Icarus, the filter bench then ran to its end at tt at 10 of 10 clock delays (trtol 1
+and 7), and the channel ran to its end at tt and ff_hot (95.97 and 96.07 V/V), while at
+ss_cold the filter stopped at 2 of 7 clock delays and the channel at 204.8 us.
+
+The stops that remained all came at the first point of a rising clock edge, with
+"timestep too small; cause unrecorded", and moved neither with the truncation tolerance
+(trtol 1 and 7 stopped the channel at the same 204.8 us at ss_cold) nor with the
+co-simulation's output delay (0.2 ns and 5 ns stopped the filter at the same edges). With
+the select lines driven from bench sources through the same kit buffers, the two filter
+decks that had stopped ran to their end. The select lines were the only outputs of the
+co-simulated logic that moved every period, so the trigger was ngspice's Icarus link
+(ivlng) of d_cosim. That link also hung at the start of 3 of 16 runs started together,
+with its two threads waiting on each other, and never in 8 runs started one after the
+other. The logic is now verilated for d_cosim with ngspice's own vlnggen script: 16 of
+16 runs started together finished, and the two filter decks that had stopped ran to their
+end, as did three more clock delays.
+
+The channel at ss_cold still stopped at the same 204.8 us with Verilator, and with the
+kit's gate-current model switched off in a scratch copy of the model card. A filter deck
+that stopped at 298.3 us stopped there again with 20 mOhm of series resistance in the
+bench's 100 nF capacitors. With Gear integration the channel passed that
+edge and stopped at 652.8 us, and with the host clock 10 ps later it passed it with the
+trapezoidal method too. The stops left at ss_cold are therefore numerical accidents at
+single clock edges, not one node of the circuit. The block benches (filter, decision,
+power, ripple) take their select lines from host sources through kit buffers, 20 ns after
+each clock edge, as they take the trim code, because the co-simulated lines added 20 % to
+40 % more time points. With the trapezoidal method they still stopped at ss_cold (the
+filter at 298.3 us, the decision bench at 506.3 us). With Gear integration the filter ran
+to its end at 8 of 8 clock delays at ss_cold, so the block benches use it. The channel
+keeps the trapezoidal method, under which it ran to its end at tt and ff_hot in every run
+(3 of 3 at tt, 2 of 2 at ff_hot), and its rows at ss_cold stay on ``signoff/pending``.
+
+13. Filter figures lost to repeated time points
+-----------------------------------------------
+Two filter runs gave no figures: ngspice writes two points at the same time at a
+breakpoint, and the time constant's slope divided by a zero time step. The table reader
+now keeps the later of repeated points.

@@ -14,12 +14,16 @@ module rudek_cal #(
     output logic [4:0] trim,
     output logic       half,
     output logic       done,
-    output logic       err
+    output logic       err,
+    output logic       sel1,
+    output logic       sel2
 );
 
     localparam int SYNC_CYCLES   = 2;
     localparam int DECIDE_CYCLES = BIT_CYCLES + SYNC_CYCLES;
     localparam int COUNT_BITS    = $clog2((START_CYCLES > DECIDE_CYCLES ? START_CYCLES : DECIDE_CYCLES) + 1);
+    localparam logic [COUNT_BITS-1:0] START_LAST  = COUNT_BITS'(START_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] DECIDE_LAST = COUNT_BITS'(DECIDE_CYCLES - 1);
 
     typedef enum logic [1:0] {IDLE, START, SEARCH, FINISH} state_t;
 
@@ -29,6 +33,9 @@ module rudek_cal #(
     logic       comp_meta;
     logic       comp_sync;
     logic [4:0] trim_kept;
+
+    // filter pair select
+    rudek_sel select (.clk(clk), .rst_n(rst_n), .sel1(sel1), .sel2(sel2));
 
     // comparator synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -67,7 +74,7 @@ module rudek_cal #(
                 end
 
                 START: begin
-                    if (count == START_CYCLES - 1) begin
+                    if (count == START_LAST) begin
                         count <= '0;
                         state <= SEARCH;
                     end else begin
@@ -76,7 +83,7 @@ module rudek_cal #(
                 end
 
                 SEARCH: begin
-                    if (count == DECIDE_CYCLES - 1) begin
+                    if (count == DECIDE_LAST) begin
                         count <= '0;
                         if (bit_index == 3'd0) begin
                             trim  <= trim_kept;

@@ -18,6 +18,8 @@ module tb_rudek_cal;
     logic       half;
     logic       done;
     logic       err;
+    logic       sel1;
+    logic       sel2;
 
     int failures = 0;
     int threshold = 16;
@@ -25,7 +27,8 @@ module tb_rudek_cal;
 
     rudek_cal #(.START_CYCLES(START_CYCLES), .BIT_CYCLES(BIT_CYCLES)) dut (
         .clk(clk), .rst_n(rst_n), .comp(comp),
-        .cal(cal), .trim(trim), .half(half), .done(done), .err(err)
+        .cal(cal), .trim(trim), .half(half), .done(done), .err(err),
+        .sel1(sel1), .sel2(sel2)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -40,15 +43,30 @@ module tb_rudek_cal;
 
     // no unknown output out of reset
     always @(negedge clk) begin
-        if ((^{cal, trim, half, done, err}) === 1'bx)
-            fail($sformatf("unknown output cal=%b trim=%b half=%b done=%b err=%b", cal, trim, half, done, err));
+        #1;
+        if ((^{cal, trim, half, done, err, sel1, sel2}) === 1'bx)
+            fail($sformatf("unknown output cal=%b trim=%b half=%b done=%b err=%b sel=%b%b",
+                           cal, trim, half, done, err, sel1, sel2));
+    end
+
+    // select lines: apart after a rising edge, paired after a falling edge
+    always @(posedge clk) begin
+        #1;
+        if (rst_n && sel1 === sel2)
+            fail("sel2 did not toggle on the rising edge");
+    end
+    always @(negedge clk) begin
+        #1;
+        if (rst_n && sel1 !== sel2)
+            fail("sel1 did not copy sel2 on the falling edge");
     end
 
     task automatic reset_pulse();
         @(negedge clk);
         #700 rst_n = 1'b0;
         #1500;
-        if (cal !== 1'b0 || trim !== 5'b10000 || half !== 1'b0 || done !== 1'b0 || err !== 1'b0)
+        if (cal !== 1'b0 || trim !== 5'b10000 || half !== 1'b0 || done !== 1'b0 || err !== 1'b0
+            || sel1 !== 1'b1 || sel2 !== 1'b1)
             fail("reset state");
         #1100 rst_n = 1'b1;
     endtask

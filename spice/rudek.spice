@@ -5,10 +5,10 @@
 * ----------------------------------------------------------------------------
 * Analog channel, trim code and calibration from outside
 * ----------------------------------------------------------------------------
-.subckt rudek_core vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half out fclk
+.subckt rudek_core vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk
 
 * clock phases
-xclk   vdd vss clk cal ck1 ck2 ci1 ci2 p1 p2 p3 p4 fclk   rudek_clk
+xclk   vdd vss clk cal sel1 sel2 ck1 ck2 ci1 ci2 p1 p2 p3 p4 fclk  rudek_clk
 
 * front end
 xchop  elp eln gp gn ci1 ci2 vss                          rudek_chop
@@ -40,6 +40,8 @@ xwp2   p2     vss  cparasitic  c=10f
 xwp3   p3     vss  cparasitic  c=10f
 xwp4   p4     vss  cparasitic  c=10f
 xwcal  cal    vss  cparasitic  c=20f
+xws1   sel1   vss  cparasitic  c=10f
+xws2   sel2   vss  cparasitic  c=10f
 xwce   compen vss  cparasitic  c=5f
 xwrp   ramp   vss  cparasitic  c=20f
 xwvr   vref   vss  cparasitic  c=20f
@@ -49,8 +51,10 @@ xwvr   vref   vss  cparasitic  c=20f
 * Whole channel with its search logic
 * ----------------------------------------------------------------------------
 .subckt rudek vdd vss elp eln vref ramp clk rst_n en out done err trim0 trim1 trim2 trim3 trim4
-xcore  vdd vss elp eln vref ramp clk cal en trim0 trim1 trim2 trim3 trim4 half out fclk  rudek_core
-xlogic vdd vss fclk rst_n out cal trim0 trim1 trim2 trim3 trim4 half done err           rudek_logic
+xcore  vdd vss elp eln vref ramp clk cal en trim0 trim1 trim2 trim3 trim4 half sel1 sel2 out fclk
++      rudek_core
+xlogic vdd vss fclk rst_n out cal trim0 trim1 trim2 trim3 trim4 half done err sel1 sel2
++      rudek_logic
 xwfc   fclk   vss  cparasitic  c=10f
 xwhf   half   vss  cparasitic  c=10f
 .ends rudek

@@ -43,6 +43,29 @@ def test_read_table_rejects_bad_input(name):
         read_table(os.path.join(CASES, name))
 
 
+def test_read_table_keeps_the_later_of_repeated_points(tmp_path):
+    time = np.array([0, 1, 2, 2, 3, 4, 4, 5, 6, 7, 8, 9]) * 1e-6
+    value = np.array([0, 1, 2, 7, 3, 4, 9, 5, 6, 7, 8, 9], dtype=float)
+    write_table(tmp_path / "w.dat", {"time": time, "v(a)": value})
+    wave = read_table(tmp_path / "w.dat")
+    assert np.all(np.diff(wave["time"]) > 0)
+    assert wave["v(a)"][2] == 7 and wave["v(a)"][4] == 9
+    assert wave["v(a)"].size == 10
+
+
+def test_step_figures_with_repeated_points(tmp_path):
+    tau = 32e-6
+    time, output = first_order(tau, 200e-6, 0.1, offset=0.302, points=6001)
+    repeat = np.sort(np.concatenate([np.arange(6001), np.arange(0, 6001, 40)]))
+    write_table(tmp_path / "w.dat", {"time": time[repeat], "v(f)": output[repeat],
+                                     "v(vref)": np.full(repeat.size, 0.3)})
+    wave = read_table(tmp_path / "w.dat")
+    figures = step_figures(wave["time"], wave["v(f)"], wave["v(vref)"], 200e-6, 8e-6)
+    assert figures["tau"] == pytest.approx(tau, rel=0.01)
+    assert figures["height"] == pytest.approx(0.1, rel=1e-3)
+    assert np.isfinite(figures["corner"])
+
+
 def test_window_mean_of_a_ramp():
     time = np.linspace(0, 10, 11)
     assert window_mean(time, time, 2.5, 7.5) == pytest.approx(5.0)

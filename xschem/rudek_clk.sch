@@ -11,15 +11,17 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=clk}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=cal}
-C {opin.sym} -400 -520 0 0 {name=p5 lab=ck1}
-C {opin.sym} -400 -500 0 0 {name=p6 lab=ck2}
-C {opin.sym} -400 -480 0 0 {name=p7 lab=ci1}
-C {opin.sym} -400 -460 0 0 {name=p8 lab=ci2}
-C {opin.sym} -400 -440 0 0 {name=p9 lab=p1}
-C {opin.sym} -400 -420 0 0 {name=p10 lab=p2}
-C {opin.sym} -400 -400 0 0 {name=p11 lab=p3}
-C {opin.sym} -400 -380 0 0 {name=p12 lab=p4}
-C {opin.sym} -400 -360 0 0 {name=p13 lab=fclk}
+C {ipin.sym} -400 -520 0 0 {name=p5 lab=sel1}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=sel2}
+C {opin.sym} -400 -480 0 0 {name=p7 lab=ck1}
+C {opin.sym} -400 -460 0 0 {name=p8 lab=ck2}
+C {opin.sym} -400 -440 0 0 {name=p9 lab=ci1}
+C {opin.sym} -400 -420 0 0 {name=p10 lab=ci2}
+C {opin.sym} -400 -400 0 0 {name=p11 lab=p1}
+C {opin.sym} -400 -380 0 0 {name=p12 lab=p2}
+C {opin.sym} -400 -360 0 0 {name=p13 lab=p3}
+C {opin.sym} -400 -340 0 0 {name=p14 lab=p4}
+C {opin.sym} -400 -320 0 0 {name=p15 lab=fclk}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} -200 -200 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -240 -200 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} -160 -200 0 1 {name=l2 lab=clk_n}
@@ -84,30 +86,33 @@ C {lab_pin.sym} 340 300 0 0 {name=l42 lab=ck2_n}
 C {lab_pin.sym} 340 340 0 0 {name=l43 lab=cal}
 C {lab_pin.sym} 460 320 0 1 {name=l44 lab=ci2}
 T {ci2: ck2 gated off in cal, 4 NMOS gates} 340 360 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 200 0 0 {name=x29 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -90 180 0 0 {name=l45 lab=ck2_n}
-C {lab_pin.sym} -90 200 0 0 {name=l46 lab=odd}
-C {lab_pin.sym} -90 220 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 90 180 0 1 {name=l48 lab=odd_n}
-C {lab_pin.sym} 90 200 0 1 {name=l49 lab=odd}
-T {toggles as ck2 ends, settles inside the dead time; either start state is valid} -60 240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 200 0 0 {name=x29 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -40 200 0 0 {name=l45 lab=sel1}
+C {lab_pin.sym} 40 200 0 1 {name=l46 lab=sel1_n}
+T {sel1 from the search logic, changes as ck1 ends} -60 240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 320 0 0 {name=x34 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -40 320 0 0 {name=l47 lab=sel2}
+C {lab_pin.sym} 40 320 0 1 {name=l48 lab=sel2_n}
+T {sel2 from the search logic, changes as ck2 ends} -60 360 0 0 0.2 0.2 {}
+T {No storage cell here: a toggling flip-flop on the clock path made the long transients
+stop with the kit's gate-current model, so the pair select lines come from rudek_cal.} -60 420 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 200 0 0 {name=x30 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 640 180 0 0 {name=l50 lab=ck1_n}
-C {lab_pin.sym} 640 220 0 0 {name=l51 lab=odd}
+C {lab_pin.sym} 640 220 0 0 {name=l51 lab=sel1_n}
 C {lab_pin.sym} 760 200 0 1 {name=l52 lab=p1}
-T {p1: ck1 of even periods} 640 240 0 0 0.2 0.2 {}
+T {p1: ck1 while sel1} 640 240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 320 0 0 {name=x31 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 640 300 0 0 {name=l53 lab=ck2_n}
-C {lab_pin.sym} 640 340 0 0 {name=l54 lab=odd}
+C {lab_pin.sym} 640 340 0 0 {name=l54 lab=sel2_n}
 C {lab_pin.sym} 760 320 0 1 {name=l55 lab=p2}
-T {p2: ck2 of even periods} 640 360 0 0 0.2 0.2 {}
+T {p2: ck2 while sel2} 640 360 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 440 0 0 {name=x32 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 640 420 0 0 {name=l56 lab=ck1_n}
-C {lab_pin.sym} 640 460 0 0 {name=l57 lab=odd_n}
+C {lab_pin.sym} 640 460 0 0 {name=l57 lab=sel1}
 C {lab_pin.sym} 760 440 0 1 {name=l58 lab=p3}
-T {p3: ck1 of odd periods} 640 480 0 0 0.2 0.2 {}
+T {p3: ck1 while not sel1} 640 480 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 560 0 0 {name=x33 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 640 540 0 0 {name=l59 lab=ck2_n}
-C {lab_pin.sym} 640 580 0 0 {name=l60 lab=odd_n}
+C {lab_pin.sym} 640 580 0 0 {name=l60 lab=sel2}
 C {lab_pin.sym} 760 560 0 1 {name=l61 lab=p4}
-T {p4: ck2 of odd periods} 640 600 0 0 0.2 0.2 {}
+T {p4: ck2 while not sel2} 640 600 0 0 0.2 0.2 {}

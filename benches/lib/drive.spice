@@ -45,3 +45,44 @@ veln  elnsrc  vref  pwl(0 0 {tstep} 0 {tstep + 5n} {-vin / 2})
 relp  elpsrc  elp   20k
 reln  elnsrc  eln   20k
 .ends host_bath
+
+* ----------------------------------------------------------------------------
+* MCU core rail: regulator output, its decoupling capacitor and the chip's leads
+* ----------------------------------------------------------------------------
+.subckt host_rail supply vdd vss
+rreg   supply  dec   1
+cdec   dec     0     100n
+rvdd   dec     vdd   0.1
+rvss   vss     0     0.1
+.ends host_rail
+
+* ----------------------------------------------------------------------------
+* Host clock, 250 kHz through 1 kOhm with 5 ns edges
+* ----------------------------------------------------------------------------
+.subckt host_clock clk params: tclk=0.3003u
+vclk   clksrc  0    pulse(0 {vdd} {tclk} 5n 5n 1.995u 4u)
+rclk   clksrc  clk  1k
+.ends host_clock
+
+* ----------------------------------------------------------------------------
+* Filter pair select as the search logic drives it
+* ----------------------------------------------------------------------------
+* sel2 moves after each rising clock edge and sel1 copies it after the falling edge,
+* both through kit buffers; tlag keeps each edge clear of the phase that it steers
+* at every corner
+.subckt host_select vdd vss sel1 sel2 params: tclk=0.3003u tlag=20n
+vsel2  sel2src  0  pulse({vdd} 0 {tclk + 4u + tlag} 0.2n 0.2n 3.9998u 8u)
+vsel1  sel1src  0  pulse({vdd} 0 {tclk + 6u + tlag} 0.2n 0.2n 3.9998u 8u)
+xbuf2  sel2  sel2src  vdd vss  sg13g2_buf_2
+xbuf1  sel1  sel1src  vdd vss  sg13g2_buf_2
+.ends host_select
+
+* ----------------------------------------------------------------------------
+* Filter pair select from the search logic's own flops, co-simulated
+* ----------------------------------------------------------------------------
+* both edges of fclk must meet RST_N low, so that both flops start known
+.subckt host_logic_select vdd vss fclk sel1 sel2 params: trst=3u
+vreset  rstsrc  0      pwl(0 0 {trst} 0 {trst + 5n} {vdd})
+rreset  rstsrc  rst_n  1k
+xlogic  vdd vss fclk rst_n sel1 sel2  rudek_select
+.ends host_logic_select

@@ -73,9 +73,11 @@ make test     # what CI runs: build, logic testbench, signoff run, pending list,
 `make test` needs the sign-off command `signoff`, which the project uses but does not
 contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
-The other tools are xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog and the
-IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy, scipy, matplotlib and pytest is
-installed by `.ci/run`.
+The other tools are xschem, ngspice 45 with XSPICE and d_cosim, Verilator with g++ (the
+search logic is verilated for d_cosim by ngspice's `vlnggen` script), Icarus Verilog for
+the logic testbench, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy,
+scipy, matplotlib and pytest is installed by `.ci/run`, and so are g++ and Verilator
+where they are missing.
 
 ## Layout of the repository
 
