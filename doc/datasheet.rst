@@ -27,19 +27,19 @@ temperature) is trimmed at every reset: a five-bit search sets the tail current 
 
 The host drives the pins below, each through the source impedance given.
 
-=========  ========================================  ===========================
-Pin        Level                                     Source in the benches
-=========  ========================================  ===========================
-VDD, VSS   1.2 V (1.08 V to 1.32 V), ramped in 1 us  core rail, see below
-ELP, ELN   VREF +- 2 mV                              20 kOhm each
-VREF       0.30 V, bath potential and ramp zero      1 kOhm with 100 nF
-RAMP       VREF +- 0.2 V, VREF + 150 mV in the search 1 kOhm
-CLK        250 kHz, 50 % duty, 5 ns edges            1 kOhm
-RST_N, EN  VDD logic                                 1 kOhm, 5 ns edges
-OUT        comparator, high while RAMP is above F    10 fF load
-DONE, ERR  end of search, code at 0 or 31            10 fF load
-TRIM[4:0]  selected code                             10 fF load
-=========  ========================================  ===========================
+==========  ============================================  =======================
+Pin         Level                                         Source in the benches
+==========  ============================================  =======================
+VDD, VSS    1.2 V (1.08 V to 1.32 V), ramped in 1 us      core rail, see below
+ELP, ELN    VREF +- 2 mV                                  20 kOhm each
+VREF        0.30 V, bath potential and ramp zero          1 kOhm with 100 nF
+RAMP        VREF +- 0.2 V, VREF + 150 mV in the search    1 kOhm
+CLK         250 kHz, 50 % duty, 5 ns edges                1 kOhm
+RST_N, EN   VDD logic                                     1 kOhm, 5 ns edges
+OUT         comparator, high while RAMP is above F        10 fF load
+DONE, ERR   end of search, code at 0 or 31                10 fF load
+TRIM[4:0]   selected code                                 10 fF load
+==========  ============================================  =======================
 
 The supply is modelled as the MCU's core rail: the regulator with 1 Ohm of output
 resistance, 100 nF of decoupling beside it, and 0.1 Ohm in each of the VDD and VSS leads.
@@ -80,17 +80,21 @@ at which OUT falls. The full scale is +-2 mV at the input.
 4. Characteristics
 ------------------
 
-The figures below were taken from the schematic netlists (xschem leaves with junction
-areas, kit wire-load capacitors on the nets between blocks) by ``signoff sim
-signoff/rudek.toml BENCH --corner CORNER`` on 20 December 2026. The corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C,
-passives bcs). No block is drawn yet, so no figure is from an extracted layout.
+The figures below come from the whole run ``signoff run signoff/rudek.toml`` of commit
+77dce01 in a clean clone, on the schematic netlists (xschem leaves with junction areas,
+kit wire-load capacitors on the nets between blocks). A figure from another run says so.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot
+(1.32 V, 85 C, passives bcs). No block is drawn yet, so no figure is from an extracted
+layout.
 
 4.1 Amplifier and trim
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The low-frequency gain at the preset code is set by the constant-gm tail; the search
-then trims it. The table gives the OTA's own figures with the choppers held.
+then trims it. The table gives the OTA's own figures with the choppers held, and the
+trim DAC's. The tail currents at ss_cold and ff_hot come from ``signoff sim`` runs of
+the same ``trim_dac`` bench on 20 December 2026, because no row of the whole run asks for
+them there.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
@@ -103,9 +107,9 @@ CMFB phase margin (cmfb_loop)           58.8         50.5         59.9         d
 CMFB unity-gain frequency (cmfb_loop)   1.79         1.06         2.95         MHz
 Tail current, code 0 / 16 / 31          6.12 / 7.64  3.20 / 4.00  12.3 / 15.4  uA
 (trim_dac)                              / 9.07       / 4.74       / 18.3
-Reference and mirrors (trim_dac)        1.16         0.62         2.39         uA
-Worst DNL at the carry, 3 samples       0.045        0.066        0.030        LSB
-(trim_dac)
+Reference and mirrors (trim_dac)        1.16                                   uA
+DNL at the carry, 3 samples (trim_dac)  -0.037 to                              LSB
+                                        0.045
 Reference start-up, 1 us / 1 ms ramp    7.5 / 0      10.6 / 0     5.3 / 0      us
 (startup)
 ======================================  ===========  ===========  ===========  =======
@@ -113,7 +117,7 @@ Reference start-up, 1 us / 1 ms ramp    7.5 / 0      10.6 / 0     5.3 / 0      u
 Every bias current follows the constant-gm reference, about half of tt at ss_cold and
 twice at ff_hot; gm·R stays near 100 V/V because gm follows 1/R_b of the load's own
 material. The trim range (0.80 to 1.19 of the nominal tail) covers the 92.4 to 101.5 V/V
-spread at code 16 above.
+spread at code 16 above, but not yet the spread over mismatch samples (section 4.4).
 
 4.2 Noise and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -121,78 +125,125 @@ spread at code 16 above.
 ngspice has no periodic noise analysis. The noise figures are estimates from ``.noise``
 with the choppers held: the input-referred density at 250 kHz, where the flicker noise
 is chopped away, integrated over 1 Hz to 5 kHz. The electrode resistors are noiseless in
-this bench, so the figure is the channel's own.
+this bench, so the figure is the channel's own. The ripple error is the shift of F,
+referred to the input, that 10 mVpp at 250 kHz on the supply pins causes.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
 Input noise, 1 Hz to 5 kHz (noise)      2.42         2.56         2.31         uVrms
 White floor near 250 kHz (noise)        34.2         36.2         32.6         nV/rtHz
-PSR at 1 kHz, worst of 3 samples (psr)  67.1         62.8         72.2         dB
+PSR at 1 kHz, worst of 3 samples (psr)  63.0         58.8         67.0         dB
+Ripple error at the input (ripple)      2.84         2.36         2.30         uV
 ======================================  ===========  ===========  ===========  =======
 
-4.3 Comparator and clock
-~~~~~~~~~~~~~~~~~~~~~~~~
+4.3 Filter, comparator and clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter figures come from a 1 mV differential step at code 16. The offset at F is F -
+VREF with zero input. The select edges are those of the logic's own flops, co-simulated.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
+Filter corner (filter)                  4.74         4.02         5.27         kHz
+Filter time constant (filter)           42.3         50.3         38.3         us
+Response at 1 kHz (filter)              101.1        98.7         102.0        %
+Offset at F, zero input (filter)        0.25         0.23         0.30         mV
 Delay at 5 mV overdrive (comp_delay)    0.69         0.96         0.48         us
 Current on (comp_delay)                 0.81         0.40         2.20         uA
 Current off (comp_delay)                0.43         0.05         7.9          nA
-Dead time, least to largest             4.7 to 4.9   7.9 to 8.2   2.8 to 2.9   ns
+Dead time, least to largest             4.71 to      7.86 to      2.82 to      ns
+(clk_phases)                            4.93         8.18         2.90
+Select edge after its phase ends        1.20         1.18         1.20         ns
 (clk_phases)
-Clock cell current (clk_phases)         0.15         0.10         0.40         uA
+Select edge before its phase starts     2.00         2.01         2.00         us
+(clk_phases)
+Clock cell current (clk_phases)         0.14         0.09         0.39         uA
 ======================================  ===========  ===========  ===========  =======
+
+The time constant is longer than the 34.9 us that 5.5 time constants in a 48-cycle
+window allow, at every corner (``signoff/pending``).
 
 4.4 Whole channel
 ~~~~~~~~~~~~~~~~~
 
-The whole run ``signoff run signoff/rudek.toml`` of commit 1ca5868, in a clean clone,
-carried the channel with its search logic to its end at ff_hot only. The table gives its
-figures (schematic).
+The channel bench ramps the supply in 1 us, releases RST_N at the end of the ramp, runs
+the search with RAMP at VREF + 150 mV, and then reads the low-frequency gain from a 1 mV
+step on the electrodes. The table gives the nominal run and the three mismatch samples
+at each corner.
 
-======================================  =============================================
-Figure (channel, ff_hot)                Nominal and three mismatch samples
-======================================  =============================================
-Search time from reset release          1.26 ms in every run
-Selected code                           24, 24, 17, 31
-F - VREF at the end of the search       149.6 to 151.1 mV
-F ripple at the end of the search       1.90 to 1.99 mV peak to peak
-Gain read after DONE                    92.6 to 96.0 V/V, read while F still settled
-======================================  =============================================
+======================================  ===========  ===========  ===========  =======
+Figure (channel)                        tt           ss_cold      ff_hot       Unit
+======================================  ===========  ===========  ===========  =======
+Trimmed gain, nominal                   95.97        stopped      96.06        V/V
+Trimmed gain, 3 samples                 94.33 to     97.49, two   94.25 to     V/V
+                                        99.44        stopped      98.41
+Selected code, nominal and samples      12; 16, 9,   -; 11        24; 28, 21,
+                                        9                         20
+Search time from reset release          1.26         1.26         1.26         ms
+F - VREF at the end of the search       148.3 to     150.1        150.3 to     mV
+                                        153.6                     152.8
+Gain at code 16 without search,         98.6 to      101.7 to     89.8 to      V/V
+3 samples (untrimmed)                   106.5        116.9        94.0
+Residual offset at F, input-referred,   -58.8 to     -109.5 to    -32.2 to     uV
+3 samples (untrimmed)                   48.3         47.3         56.6
+One search decision (decision)          199.5        215.7        185.8        us
+Power, recording and converting         20.4         9.4          46.2         uW
+(power)
+======================================  ===========  ===========  ===========  =======
 
-The gain was read with the step 170 us after DONE, while F was still falling from the
-calibration level by 1.5 mV to 5.3 mV, so it reads low; the bench now waits 340 us.
-Figure ``channel_ff_hot.png`` (``make plots CORNER=ff_hot``) shows that run, and
-``filter_ff_hot.png`` the filter bench's 1 mV step at code 16 in the same run (corner
-6.42 kHz, 63 % rise after 36.0 us, offset at F -0.07 mV).
+The search trims the gain to about 96 V/V, 4 % low, because the gate, switch and wiring
+capacitance make the injected step 1/95.7 of RAMP - VREF (``doc/design_review.rst``,
+finding 14). The residual offset at F, up to about 110 uV at the input against the 1.5 mV
+step, moves the trip point on both sides, so two samples fall below 95 V/V. At ss_cold
+ngspice stopped the nominal channel run at 204.8 us and two samples at 288.8 us and
+474.8 us, each at the first point of a clock edge (``doc/failures.rst``, entry 12).
+``make standin``, the same deck at ss_cold with the host clock 10 ps later, ran to its
+end on the netlists of commit 77dce01: 96.09 V/V at code 11, search 1.26 ms, F - VREF
+149.5 mV at the end of the search (schematic; a stand-in, not a sign-off). The power row of the specification is judged at
+tt alone.
 
-4.5 Figures not yet measured
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures ``channel_tt.png`` and ``channel_ff_hot.png`` show F and the trim code through
+the nominal channel runs, and ``filter_tt.png`` and ``filter_ff_hot.png`` the filter
+bench's 1 mV step at code 16. ``make plots CORNER=tt`` and ``CORNER=ff_hot`` made them
+from the same whole run.
 
-The trimmed gain, the search time, the decision time, the filter corner at every corner,
-the ripple error and the power come from long transients of the whole core. At tt and
-ss_cold ngspice stops these with "timestep too small" a few nanoseconds into a clock
-edge (``doc/failures.rst``), so they give no value yet, and their rows are on
-``signoff/pending``. The known limits of the design are listed there too: the comparator's
-input pair couples RAMP into F during a conversion, and the filter time constant at
-ff_hot is 36 us against the 34.9 us that 5.5 time constants in a decision window allow.
+4.5 CPU time
+~~~~~~~~~~~~
+
+The table gives the CPU time of the transient benches in the same whole run, from the
+analysis time that ngspice reports for each run. The other benches (DC, AC, noise and the
+short transients of ``clk_phases``, ``comp_delay``, ``trim_dac`` and ``startup``) do not
+report it and take seconds each.
+
+=============  =====  ===================  ==================
+Bench          Runs   CPU each (s)         CPU total (min)
+=============  =====  ===================  ==================
+channel        12     2363 to 2733 *       418
+untrimmed      9      379 to 448           63
+decision       3      1069 to 1188         57
+ripple         3      621 to 664           32
+filter         3      511 to 548           27
+power          3      258 to 276           13
+total                                      610
+=============  =====  ===================  ==================
+
+\* The three stopped ss_cold channel runs cost 247 s to 899 s.
+
+The spec check took 85 minutes on 8 cores and ``.ci/run`` 86 minutes. The plan allows
+10 CPU minutes a channel run and 200 for the whole run, so on a machine with 2 cores CI
+would take about five hours, over its 120 minutes (``signoff/pending``, ``channel_cpu``).
 
 5. Verification
 ---------------
 
-``make test`` builds the leaf netlists and the logic image, runs the logic testbench in
-Icarus (self-checking, every threshold code from 0 to 32, ERR at both ends, a reset in the
-middle of a search), runs ``signoff run signoff/rudek.toml``, prints ``signoff/pending`` and
-runs the unit tests of the waveform measurements in ``analysis/``.
+``make test`` builds the leaf netlists and the verilated logic, runs the logic testbench
+in Icarus (self-checking, every threshold code from 0 to 32, ERR at both ends, a reset in
+the middle of a search, the reset state and the toggling of both select lines), runs
+``signoff run signoff/rudek.toml``, prints ``signoff/pending`` and runs the unit tests of
+the waveform measurements in ``analysis/``.
 
 The design review's findings and the runs that close them are in
 ``doc/design_review.rst``. The design failures met so far, with their causes and fixes,
 are in ``doc/failures.rst``.
-
-The whole run of ``.ci/run`` in a clean clone with an empty HOME took 44 minutes on 8
-cores (commit 1ca5868), and ended in SIGNOFF OPEN with the pytest suite passing. Most of
-it went to the four channel transients at ff_hot, about 40 minutes each; runs that ngspice
-stops end within minutes, and the block benches take seconds each. The channel run is now
-1.93 ms long, about 15 % more.

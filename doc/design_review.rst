@@ -153,31 +153,35 @@ the state of that run. Figures are from the schematic netlists.
        and at least one other place.
      - blocker
      - The toggle flip-flop left ``rudek_clk``; the pair select lines come from the
-       search logic. The benches model the supply as the MCU's core rail with its
-       decoupling capacitor.
-     - Counts in ``doc/failures.rst``, entry 12. The block benches ran to their end at
-       every corner tried (filter at ss_cold 8 of 8 clock delays with Gear
-       integration); the channel ran to its end at tt and ff_hot in every run and stops
-       at ss_cold at 204.8 us, so its ss_cold rows stay on ``signoff/pending``
-       (``rudek:spec:main``, a 'tool:' row with ``make standin`` standing in).
+       search logic, which is verilated for d_cosim. The benches model the supply as
+       the MCU's core rail with its decoupling capacitor, and the block benches use
+       Gear integration.
+     - Counts in ``doc/failures.rst``, entry 12. In the whole run of commit 77dce01
+       every block bench ran to its end at every corner, and the channel at tt and
+       ff_hot in all eight runs. At ss_cold the nominal channel run stopped at
+       204.8 us and two of three samples stopped too, so those rows stay on
+       ``signoff/pending`` (``rudek:spec:main``, a 'tool:' row). ``make standin``, the
+       same deck with the host clock 10 ps later, ran to its end at ss_cold with
+       96.09 V/V at code 11 (stand-in, schematic).
    * - 13
      - One channel run cost about 40 CPU minutes, too much for twelve runs in CI on two
        cores.
      - major
      - Open. The truncation tolerance at its default (trtol 7) did not change the
        channel's steps.
-     - Open. A channel run costs 34 to 40 CPU minutes (2037 to 2408 s at tt,
-       1947 to 2245 s at ff_hot, schematic); its step count was the same at trtol 1
-       and 7, so the tolerance bought nothing there. Listed as ``channel_cpu``.
+     - Open. A channel run costs 39 to 46 CPU minutes at tt and ff_hot in the whole
+       run of commit 77dce01 (schematic), and the whole run about 610 CPU minutes; the
+       step count of the channel was the same at trtol 1 and 7, so the tolerance
+       bought nothing there. Listed as ``channel_cpu``.
    * - 14
      - The gate, switch and wiring capacitance make the injected step 1/95.7 of
        RAMP - VREF, so the search trims the gain to about 95.7 V/V.
      - blocker
      - Open. C_div is to be sized from unit C_inj cells with the gate and switch
        capacitance counted.
-     - Open, listed. The channel trims to 95.97 V/V at tt and 96.06 V/V at
-       ff_hot (``signoff sim`` of the channel, nominal, schematic), 4 % low as the
-       ratio predicts.
+     - Open, listed. In the whole run of commit 77dce01 the channel trims to
+       95.97 V/V at tt and 96.06 V/V at ff_hot (nominal, schematic), 4 % low as the
+       ratio predicts; two mismatch samples fall below 95 V/V.
    * - 15
      - The trim range is centred on tt; at ff_hot the search ended at codes 24 to 31.
      - major
@@ -188,9 +192,10 @@ the state of that run. Figures are from the schematic netlists.
        15 uV, and its row is judged at tt alone.
      - major
      - Open. The unchopped term is not found yet.
-     - ``review_offset`` (``filter`` over three samples at tt): -77 to +47 uV over the tt samples (``signoff sim`` of the filter bench at tt,
-       schematic), unmet and listed. The row now reads ``untrimmed`` at every corner
-       over its samples.
+     - ``review_offset`` (``untrimmed``, three samples): -58.8 to +48.3 uV at tt in
+       the whole run of commit 77dce01, and -109 to +57 uV over the samples of all
+       three corners in the same run (schematic); unmet and listed. The row is now
+       judged at every corner.
    * - 17
      - The comparator's first-stage mirror starves when RAMP passes F, and its input
        device loads F with about 2 pF of channel charge.
@@ -225,8 +230,9 @@ the state of that run. Figures are from the schematic netlists.
        5.5 time constants.
      - major
      - Open. Mend the filter or lengthen the window.
-     - ``review_tau`` (``filter``): 42.3 us at tt and 38.3 us at ff_hot (``signoff sim`` of the filter bench,
-       schematic), unmet and listed.
+     - ``review_tau`` (``filter``): 42.3 us at tt, 50.3 us at ss_cold and
+       38.3 us at ff_hot in the whole run of commit 77dce01 (schematic), unmet and
+       listed.
    * - 23
      - The input pair's gate current moves the floating gates during CAL, about
        74 mV/ms in common mode at ff_hot.
@@ -255,9 +261,9 @@ was reviewed again by reading it against the requirements and the plan.
      - major
      - ``sel2`` toggles on the rising edge of fclk as ck2 ends; ``sel1`` copies it on
        the falling edge as ck1 ends.
-     - ``clk_phases`` (rows ``review_sel_after`` and ``review_sel_before``): met at every corner, the select edge 1.18 ns to 1.20 ns after its phase ends
-       and 2.00 us before it starts again (``signoff sim`` of ``clk_phases``,
-       schematic, with the logic's own flops co-simulated).
+     - ``clk_phases`` (rows ``review_sel_after`` and ``review_sel_before``): met at every corner in the whole run of commit 77dce01, the select edge 1.18 ns
+       to 1.20 ns after its phase ends and 2.00 us before it starts again
+       (schematic, with the logic's own flops co-simulated).
    * - 25
      - A select line toggled on the falling edge stays unknown in Icarus, because RST_N
        low from the start gives no reset event.
@@ -265,7 +271,8 @@ was reviewed again by reading it against the requirements and the plan.
      - Both select flops are reset; the falling-edge flop copies the one that the
        reset sets, so its first clocked value is known.
      - The logic testbench (reset state of both lines, no unknown output, toggle and
-       copy at every edge): failures = 0. ``channel``: both lines come from the logic, and the search ran to DONE at tt and ff_hot.
+       copy at every edge): failures = 0. ``channel``: both lines come from the logic, and the search ran to DONE in 1.26 ms at tt and
+       ff_hot and in the ss_cold run that did not stop (whole run of commit 77dce01).
    * - 26
      - The runs that showed the transients finishing moved the select lines in the
        middle of a phase, not within a nanosecond of the clock edges as the logic does.

@@ -95,7 +95,7 @@ F was still settling, 1.5 to 5.3 mV high, in the window before the step. The ste
 comes 340 us after DONE (nine time constants), and the run is 1.93 ms long.
 
 12. Long transients stopped at clock edges after the flip-flop left the clock cell
----------------------------------------------------------------------------------
+----------------------------------------------------------------------------------
 The toggle flip-flop in ``rudek_clk`` was the first trigger of the stops of entries 8 and
 9: with it, ngspice stopped the long transients at tt and ss_cold whenever the kit's
 gate-current model was on. The flip-flop moved into the search logic as the two pair
