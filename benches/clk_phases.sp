@@ -99,29 +99,8 @@ while edge lt 23.8u
   let edge = edge + 2u
 end
 
-* select edges: after the phase that they steer has ended, and well before it starts again
-let on1 = (v(p1) gt h) or (v(p3) gt h)
-let on2 = (v(p2) gt h) or (v(p4) gt h)
-let sel_after = 1
-let sel_before = 1
-let edges = 0
-foreach line 1 2
-  let k = 1
-  while k le 4
-    meas tran tsel when v(sel$line)=$&h cross=$&k td=5u
-    let t_from = tsel - 1u
-    meas tran tend  when on$line=0.5 fall=1 td=$&t_from
-    meas tran tnext when on$line=0.5 rise=1 td=$&tsel
-    if tsel - tend lt sel_after
-      let sel_after = tsel - tend
-    end
-    if tnext - tsel lt sel_before
-      let sel_before = tnext - tsel
-    end
-    let edges = edges + 1
-    let k = k + 1
-  end
-end
+* select edges
+source benches/lib/sel_edges.ctl
 
 * ci gated off in cal
 meas tran ci1_cal max v(ci1) from=18u to=25u
@@ -135,12 +114,6 @@ if found ne 10
   echo "dead-time windows missing"
   quit 1
 end
-if edges ne 8
-  echo "select edges missing"
-  quit 1
-end
-let sel_after_ns  = sel_after * 1e9
-let sel_before_us = sel_before * 1e6
 let dead_min_ns = dead_min * 1e9
 let dead_max_ns = dead_max * 1e9
 let i_clk_ua    = -i_avg * 1e6
@@ -154,7 +127,5 @@ echo "dead_max_ns = $&dead_max_ns"
 echo "i_clk_ua = $&i_clk_ua"
 echo "ci_cal_mv = $&ci_cal_mv"
 echo "ci_run_v = $&ci_run_v"
-echo "sel_after_ns = $&sel_after_ns"
-echo "sel_before_us = $&sel_before_us"
 .endc
 .end

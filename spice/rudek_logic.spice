@@ -35,7 +35,7 @@ xsel2  sel2  sel2_a  vdd vss sg13g2_buf_2
 .ends rudek_logic
 
 * ----------------------------------------------------------------------------
-* Filter pair select alone, for the benches that hold the trim code
+* Filter pair select alone, for the clock-phase bench
 * ----------------------------------------------------------------------------
 .subckt rudek_select vdd vss fclk rst_n sel1 sel2
 
