@@ -33,7 +33,7 @@ row takes three mismatch samples, the range over them is given.
 | Trimmed gain, nominal (channel) | 95 to 105 V/V | 95.97 | stopped; stand-in 96.09 | 96.06 | met at tt and ff_hot |
 | Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 94.33 to 99.44 | 97.49, two runs stopped | 94.25 to 98.41 | unmet |
 | Selected code, nominal (channel) | reported | 12 | stopped | 24 | |
-| Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms | 1.26 ms | recorded |
+| Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms (sample 1) | 1.26 ms | recorded |
 | Gain at code 16, no search, 3 samples (untrimmed) | reported | 98.6 to 106.5 | 101.7 to 116.9 | 89.8 to 94.0 | reported |
 | One search decision (decision) | at most 250 us | 199.5 | 215.7 | 185.8 | met |
 | Power while recording and converting (power) | at most 35 uW at tt | 20.4 | | | met |
