@@ -13,7 +13,7 @@ xbath    vref    elp    eln     host_bath
 * calibration from 5 us, RAMP at VREF + 150 mV
 vramp    rampsrc vref   0.15
 rramp    rampsrc ramp   1k
-xclock   clk    host_clock
+xclock   vdd vss clk sel1 sel2  host_clock
 vcal     calsrc  0      pwl(0 0 5u 0 5.005u {vdd})
 xdcal    calsrc  cal    vdd vss  drive
 
@@ -28,7 +28,6 @@ vlow     low     0      0
 xdh      low     half   vdd vss  drive
 xde      low     en     vdd vss  drive
 
-xsel     vdd vss sel1 sel2  host_select
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 

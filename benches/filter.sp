@@ -14,10 +14,9 @@ xbath    vref    elp    eln     host_bath vin=1m tstep=100u
 * host signals, preset code 10000
 vramp    rampsrc vref   0.15
 rramp    rampsrc ramp   1k
-xclock   clk    host_clock
+xclock   vdd vss clk sel1 sel2  host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16
 
-xsel     vdd vss sel1 sel2  host_select
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 

@@ -15,10 +15,9 @@ vramp    rampsrc vref   pwl(0 -0.2 10u -0.2 90u 0.2 90.1u -0.2 100u -0.2) r=0
 rramp    rampsrc ramp   1k
 ven      ensrc   0      pulse(0 {vdd} 10u 5n 5n 80u 100u)
 ren      ensrc   en     1k
-xclock   clk    host_clock
+xclock   vdd vss clk sel1 sel2  host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half cal enunused  host_code code=16 halfon=1
 
-xsel     vdd vss sel1 sel2  host_select
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 

@@ -4,7 +4,7 @@
 .include spice/rudek.spice
 .include benches/lib/drive.spice
 
-* supplies, ripple in phase with the clock
+* supplies, ripple at the clock frequency
 vsupply  supply  0      {vdd}
 xrail    supply  vddrail vss    host_rail
 vripple  vdd     vddrail sin(0 5m 250k)
@@ -14,10 +14,9 @@ xbath    vref    elp    eln     host_bath
 * host signals, preset code 10000
 vramp    rampsrc vref   0.15
 rramp    rampsrc ramp   1k
-xclock   clk    host_clock
+xclock   vdd vss clk sel1 sel2  host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16
 
-xsel     vdd vss sel1 sel2  host_select
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 

@@ -57,25 +57,19 @@ rvss   vss     0     0.1
 .ends host_rail
 
 * ----------------------------------------------------------------------------
-* Host clock, 250 kHz through 1 kOhm with 5 ns edges
+* Host clock, 250 kHz through 1 kOhm with 5 ns edges, and the pair select lines
 * ----------------------------------------------------------------------------
-.subckt host_clock clk params: tclk=0.3003u
-vclk   clksrc  0    pulse(0 {vdd} {tclk} 5n 5n 1.995u 4u)
-rclk   clksrc  clk  1k
-.ends host_clock
-
-* ----------------------------------------------------------------------------
-* Filter pair select as the search logic drives it
-* ----------------------------------------------------------------------------
-* sel2 moves after each rising clock edge and sel1 copies it after the falling edge,
-* both through kit buffers; tlag keeps each edge clear of the phase that it steers
-* at every corner
-.subckt host_select vdd vss sel1 sel2 params: tclk=0.3003u tlag=20n
-vsel2  sel2src  0  pulse({vdd} 0 {tclk + 4u + tlag} 0.2n 0.2n 3.9998u 8u)
-vsel1  sel1src  0  pulse({vdd} 0 {tclk + 6u + tlag} 0.2n 0.2n 3.9998u 8u)
+* The select lines move as the search logic moves them: sel2 after each rising clock
+* edge and sel1 copying it after the falling edge, through kit buffers. tlag keeps each
+* edge clear of the phase that it steers at every corner.
+.subckt host_clock vdd vss clk sel1 sel2 params: tclk=0.3003u tlag=20n
+vclk   clksrc   0    pulse(0 {vdd} {tclk} 5n 5n 1.995u 4u)
+rclk   clksrc   clk  1k
+vsel2  sel2src  0    pulse({vdd} 0 {tclk + 4u + tlag} 0.2n 0.2n 3.9998u 8u)
+vsel1  sel1src  0    pulse({vdd} 0 {tclk + 6u + tlag} 0.2n 0.2n 3.9998u 8u)
 xbuf2  sel2  sel2src  vdd vss  sg13g2_buf_2
 xbuf1  sel1  sel1src  vdd vss  sg13g2_buf_2
-.ends host_select
+.ends host_clock
 
 * ----------------------------------------------------------------------------
 * Filter pair select from the search logic's own flops, co-simulated
