@@ -37,7 +37,7 @@ ct4   trim4 vss  10f
 
 .option method=trap reltol=1e-4 trtol=7
 .control
-save v(xdut.xcore.f) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save v(xdut.xcore.f) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 20n 1.93m 0 100n
 
 * search
@@ -60,6 +60,12 @@ meas tran vrefcal avg v(vref)         from=$&window to=$&windowend
 let f_ripple_mv = fripple * 1e3
 let f_cal_mv = (fcal - vrefcal) * 1e3
 
+* input gate common mode over the search, floating on the injector
+let gatecm = (v(xdut.xcore.gp) + v(xdut.xcore.gn)) / 2 - v(vref)
+meas tran cmstart avg gatecm from=12u to=16u
+meas tran cmend   avg gatecm from=$&window to=$&windowend
+let gate_drift_mv = (cmend - cmstart) * 1e3
+
 * low-frequency gain: five filter cycles before the step and at the end; F falls
 * 150 mV when CAL ends, so the step waits 9 filter time constants after DONE
 if tdone gt 1.28m
@@ -79,6 +85,7 @@ echo "search_ms = $&search_ms"
 echo "code = $&code"
 echo "f_ripple_mv = $&f_ripple_mv"
 echo "f_cal_mv = $&f_cal_mv"
+echo "gate_drift_mv = $&gate_drift_mv"
 
 * run time of the analyses, for the datasheet
 rusage all

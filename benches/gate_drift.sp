@@ -1,0 +1,75 @@
+* ============================================================================
+* gate_drift.sp    Input gate drift and tail headroom over a search
+* ============================================================================
+.include spice/rudek.spice
+.include benches/lib/drive.spice
+
+* supplies
+vsupply  supply  0      {vdd}
+xrail    supply  vdd    vss     host_rail
+
+* bath reference and electrodes, no step
+xbath    vref    elp    eln     host_bath vin=0 tstep=1
+
+* The clock is held low, so the gates float on the injector exactly as during CAL and
+* only the gate and junction leakage moves them. The highest code draws the most tail
+* current and leaves the least headroom.
+vramp    rampsrc vref   0.15
+rramp    rampsrc ramp   1k
+vclk     clksrc  0      0
+rclk     clksrc  clk    1k
+vhigh    high    0      {vdd}
+xdsel1   high    sel1   vdd vss  drive
+xdsel2   high    sel2   vdd vss  drive
+xcode    vdd vss t0 t1 t2 t3 t4 half calnc en  host_code code=31
+vcal     calsrc  0      pwl(0 0 5u 0 5.005u {vdd})
+xdcal    calsrc  cal    vdd vss  drive
+
+xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
+cout  out   vss  10f
+cfclk fclk  vss  10f
+
+.option method=gear reltol=1e-4
+.control
+set devices = ( xmcas xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 )
+set vecs = ( v(xdut.gp) v(xdut.gn) v(vref) )
+foreach d $devices
+  set vecs = ( $vecs @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vds] @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vdss] )
+end
+save $vecs
+tran 1u 1.28m 0 2u
+
+* gate common mode against VREF from the start of CAL to the end of a full search
+let cm = (v(xdut.gp) + v(xdut.gn)) / 2 - v(vref)
+meas tran cmstart find cm at=15u
+meas tran cmend   find cm at=1.275m
+let drift_mv = (cmend - cmstart) * 1e3
+let cm_end_mv = cmend * 1e3
+
+* least saturation margin of the tail sources and cascode (the switches sit in triode)
+let start_mv = 1e3
+let end_mv = 1e3
+set worst = none
+foreach d $devices
+  let m = abs(@n.xdut.xtrim.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtrim.{$d}.nsg13_lv_pmos[vdss])
+  meas tran mstart find m at=15u
+  meas tran mend   find m at=1.275m
+  if mstart * 1e3 lt start_mv
+    let start_mv = mstart * 1e3
+  end
+  if mend * 1e3 lt end_mv
+    let end_mv = mend * 1e3
+    set worst = $d
+  end
+end
+
+echo "drift_mv = $&drift_mv"
+echo "cm_end_mv = $&cm_end_mv"
+echo "tail_margin_start_mv = $&start_mv"
+echo "tail_margin_end_mv = $&end_mv"
+echo "worst device: $worst"
+
+* run time of the analyses, for the datasheet
+rusage all
+.endc
+.end
