@@ -10,7 +10,7 @@ CELLS    := rudek_chop rudek_ota rudek_trim rudek_inj rudek_scf rudek_comp rudek
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC    := build/rtl/rudek_cal.so build/rtl/rudek_sel.so
 
-.PHONY: all netlist rtl channel standin test unit logic signoff pending plots clean
+.PHONY: all netlist rtl channel standin crossings test unit logic signoff pending plots clean
 
 all: channel
 
@@ -59,6 +59,23 @@ standin: netlist rtl
 	printf 'include = "signoff/rudek.toml"\n\n[[bench]]\nname    = "channel_standin"\ndeck    = "build/standin/channel.sp"\nminutes = 80\n' \
 	    > build/standin/standin.toml
 	signoff sim build/standin/standin.toml channel_standin --corner ss_cold --samples 0
+
+# Each block's shortest bench at the crossings of supply, temperature and passives.
+# Corners of one bench run in turn, because a bench keeps one run folder.
+CROSSINGS        := ss_cold_high ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES ?= ota_dc trim_dac clk_phases comp_delay cmfb_loop startup noise psr gate_drift filter
+JOBS             ?= 4
+crossings: netlist rtl
+	@mkdir -p build/crossings && rm -f build/crossings/*.status
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
+	    'for corner in $(CROSSINGS); do \
+	        signoff sim benches/crossings.toml BENCH --corner $$corner --samples 0 \
+	            > build/crossings/BENCH.$$corner.log 2>&1; \
+	        echo "BENCH $$corner exit $$?" >> build/crossings/BENCH.status; \
+	    done'
+	cat build/crossings/*.status
+	grep -h "^row " build/crossings/*.log | sort > build/crossings/rows.txt
+	@echo "rows: build/crossings/rows.txt"
 
 logic: rtl
 	@mkdir -p build/rtl
