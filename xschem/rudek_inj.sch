@@ -20,8 +20,13 @@ T {Each side: C_inj from the drive node a to the divider node d, C_div from d to
 d is held at VREF while cal is low, so the gates start the search at the bath level
 and follow VREF while it is still settling. While cal is high, d joins the gate and a
 swaps between RAMP and VREF with the chopper, p side in ck1, n side in ck2.
-C_inj : C_node = 1 : 100 with C_node = C_inj + C_div + gate + switches.
-Top plates (c0) face d, the high-impedance node; bottom plates face driven nodes.} -400 -420 0 0 0.25 0.25 {}
+C_inj : C_node = 1 : 100 with C_node = C_inj + C_div + gate + switches + wire.
+All capacitors are one unit, 7.20 um square (78.9 fF), for a common-centroid array.
+The gate, switch and wire load of each side (208 fF at ss_cold, 230 fF at tt, 256 fF
+at ff_hot) is three units at the middle of its range, so C_div is 400 - 4 - 3 units.
+That load moves with the MOS corner against the MIM corner, so C_node is made 31 pF,
+which holds the ratio within 0.15% at the corners; 23 pF gave 0.23%.
+Top plates (c0) face d, the high-impedance node; bottom plates face driven nodes.} -100 -620 0 0 0.25 0.25 {}
 
 T {calibration gates} -400 -260 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 -200 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -39,14 +44,14 @@ C {lab_pin.sym} -40 -100 0 1 {name=l8 lab=driven}
 T {RAMP drive gates: a series cal switch would leave a floating node} -400 -150 0 0 0.2 0.2 {}
 
 T {p side} -400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 40 0 0 {name=C1 model=cap_cmim w=5.66e-6 l=5.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 40 0 0 {name=C1[3:0] model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 10 0 0 {name=l10 lab=dp}
 C {lab_pin.sym} -300 70 0 0 {name=l11 lab=ap}
-T {C_inj: one 48 fF unit (32 um2)} -280 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 40 0 0 {name=C2 model=cap_cmim w=54.6e-6 l=54.6e-6 m=1 spiceprefix=X}
+T {C_inj: 4 units, a cross-quad about the array centre} -280 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 40 0 0 {name=C2[392:0] model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 10 0 0 {name=l12 lab=dp}
 C {lab_pin.sym} -100 70 0 0 {name=l13 lab=vref}
-T {C_div: 93 units (4.47 pF), leaves ~6 units for gate and switches} -80 30 0 0 0.2 0.2 {}
+T {C_div: 393 units (31.0 pF), the load fills 3 more of 400} -80 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l14 lab=dp}
 C {lab_pin.sym} 80 40 0 0 {name=l15 lab=calb}
@@ -64,7 +69,7 @@ C {lab_pin.sym} 320 170 0 1 {name=l26 lab=ramp}
 C {lab_pin.sym} 280 200 0 0 {name=l27 lab=drivep}
 C {lab_pin.sym} 320 230 0 1 {name=l28 lab=ap}
 C {lab_pin.sym} 320 200 0 1 {name=l29 lab=vss}
-T {RAMP drive in ck1 while cal: settles 48 fF in ns} 340 180 0 0 0.2 0.2 {}
+T {RAMP drive in ck1 while cal: settles 316 fF in ns} 340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l30 lab=ap}
 C {lab_pin.sym} 480 200 0 0 {name=l31 lab=ck2}
@@ -73,11 +78,11 @@ C {lab_pin.sym} 520 200 0 1 {name=l33 lab=vss}
 T {VREF drive in ck2, same size as the RAMP path} 540 180 0 0 0.2 0.2 {}
 
 T {n side: the same, drive phases swapped} -400 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 440 0 0 {name=C3 model=cap_cmim w=5.66e-6 l=5.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 440 0 0 {name=C3[3:0] model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 410 0 0 {name=l40 lab=dn}
 C {lab_pin.sym} -300 470 0 0 {name=l41 lab=an}
 T {C_inj, as C1} -280 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 440 0 0 {name=C4 model=cap_cmim w=54.6e-6 l=54.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 440 0 0 {name=C4[392:0] model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 410 0 0 {name=l42 lab=dn}
 C {lab_pin.sym} -100 470 0 0 {name=l43 lab=vref}
 T {C_div, as C2} -80 430 0 0 0.2 0.2 {}
