@@ -18,8 +18,8 @@ xclock   vdd vss clk sel1 sel2  host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half calheld en  host_code code=16
 
 * CAL rises in the third ck1 phase. The operating point leaves the n side's drive node
-* floating, so the first ck1 edge kicks its divider node, and the minimum reset switch
-* needs a few microseconds on 31 pF at ss_cold to return it to VREF.
+* floating, so the first ck1 edge kicks its divider node by about 3 mV, and the reset
+* switch returns it to VREF with a time constant of 0.4 us at ss_cold.
 vcal     calsrc  0      pwl(0 0 9u 0 9.005u {vdd})
 xcal     calsrc  cal    vdd vss  drive
 

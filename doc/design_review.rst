@@ -177,11 +177,16 @@ the state of that run. Figures are from the schematic netlists.
      - The gate, switch and wiring capacitance make the injected step 1/95.7 of
        RAMP - VREF, so the search trims the gain to about 95.7 V/V.
      - blocker
-     - Open. C_div is to be sized from unit C_inj cells with the gate and switch
-       capacitance counted.
-     - Open, listed. In the whole run of commit 77dce01 the channel trims to
-       95.97 V/V at tt and 96.06 V/V at ff_hot (nominal, schematic), 4 % low as the
-       ratio predicts; two mismatch samples fall below 95 V/V.
+     - Both capacitors of each side are identical 78.9 fF MIM units, four for C_inj
+       and 393 for C_div. The gate, switch and wire load (208 fF at ss_cold to 256 fF
+       at ff_hot) is three units at the middle of its range. It moves with the MOS
+       corner against the MIM corner, so C_node is 31 pF, where that spread moves the
+       ratio by 0.15 %.
+     - ``review_injector_ratio`` (``inj_ratio``, code 16, schematic): +0.149 % at
+       ss_cold, +0.022 % at tt and -0.150 % at ff_hot against 0.3 %, and over three
+       mismatch samples +0.144 to +0.167 %, +0.016 to +0.040 % and -0.154 to
+       -0.132 %. At codes 0 and 31 it reads +0.192 and +0.115 % at ss_cold and
+       -0.100 and -0.188 % at ff_hot. The channel has not been run with it yet.
    * - 15
      - The trim range is centred on tt; at ff_hot the search ended at codes 24 to 31.
      - major

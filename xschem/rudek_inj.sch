@@ -57,7 +57,7 @@ C {lab_pin.sym} 120 10 0 1 {name=l14 lab=dp}
 C {lab_pin.sym} 80 40 0 0 {name=l15 lab=calb}
 C {lab_pin.sym} 120 70 0 1 {name=l16 lab=vref}
 C {lab_pin.sym} 120 40 0 1 {name=l17 lab=vss}
-T {reset to VREF: minimum size, leakage only} 140 20 0 0 0.2 0.2 {}
+T {reset to VREF: minimum size, leakage only; 0.4 us on 31 pF at ss_cold} 140 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 10 0 1 {name=l18 lab=gp}
 C {lab_pin.sym} 280 40 0 0 {name=l19 lab=cal}
