@@ -33,10 +33,10 @@ C {lab_pin.sym} -300 -40 0 0 {name=l5 lab=p2}
 C {lab_pin.sym} -180 -60 0 1 {name=l6 lab=xferb}
 T {set b transfers in the even period} -160 -90 0 0 0.2 0.2 {}
 T {C2a: samples in p1, transfers with xfera} -400 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 80 0 0 {name=C1 model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 80 0 0 {name=C1 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 50 0 0 {name=l7 lab=topa}
 C {lab_pin.sym} -300 110 0 0 {name=l8 lab=bota}
-T {125 fF: 16 MOhm switched, kT/C 0.2 mV} -280 70 0 0 0.2 0.2 {}
+T {250 fF: 8 MOhm switched, kT/C 0.13 mV} -280 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 80 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 50 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -80 80 0 0 {name=l10 lab=p1}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 620 110 0 1 {name=l23 lab=bota}
 C {lab_pin.sym} 620 80 0 1 {name=l24 lab=vss}
 T {transfer bottom} 640 60 0 0 0.2 0.2 {}
 T {C2b: samples in p2, transfers with xfera} -400 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 280 0 0 {name=C2 model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 280 0 0 {name=C2 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 250 0 0 {name=l25 lab=topb}
 C {lab_pin.sym} -300 310 0 0 {name=l26 lab=botb}
 T {as C1} -280 270 0 0 0.2 0.2 {}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 620 310 0 1 {name=l41 lab=botb}
 C {lab_pin.sym} 620 280 0 1 {name=l42 lab=vss}
 T {as M4} 640 260 0 0 0.2 0.2 {}
 T {C2c: samples in p3, transfers with xferb} -400 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 480 0 0 {name=C3 model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 480 0 0 {name=C3 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 450 0 0 {name=l43 lab=topc}
 C {lab_pin.sym} -300 510 0 0 {name=l44 lab=botc}
 T {as C1} -280 470 0 0 0.2 0.2 {}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 620 510 0 1 {name=l59 lab=botc}
 C {lab_pin.sym} 620 480 0 1 {name=l60 lab=vss}
 T {as M4} 640 460 0 0 0.2 0.2 {}
 T {C2d: samples in p4, transfers with xferb} -400 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 680 0 0 {name=C4 model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 680 0 0 {name=C4 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 650 0 0 {name=l61 lab=topd}
 C {lab_pin.sym} -300 710 0 0 {name=l62 lab=botd}
 T {as C1} -280 670 0 0 0.2 0.2 {}
@@ -148,8 +148,25 @@ C {lab_pin.sym} 580 680 0 0 {name=l76 lab=xferb}
 C {lab_pin.sym} 620 710 0 1 {name=l77 lab=botd}
 C {lab_pin.sym} 620 680 0 1 {name=l78 lab=vss}
 T {as M4} 640 660 0 0 0.2 0.2 {}
-T {output hold} -400 820 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 880 0 0 {name=C5 model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
+T {output hold against VREF} -400 820 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -300 880 0 0 {name=C5 model=cap_cmim w=23.04e-6 l=23.04e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 850 0 0 {name=l79 lab=f}
-C {lab_pin.sym} -300 910 0 0 {name=l80 lab=vss}
-T {C3 1.4 pF: sized from R*C1 + (R + 1/(2 fchop C2))*C3 for a 5 kHz corner} -280 870 0 0 0.2 0.2 {}
+C {lab_pin.sym} -300 910 0 0 {name=l80 lab=vref}
+T {C3 0.8 pF: tau under 34.9 us at ss_cold from R*C1 + (R + 1/(2 fchop C2))*C3 plus a period of delay;
+its bottom plate on VREF, so F follows VREF and ignores VSS bounce} -280 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -220 160 0 0 {name=C6 model=cparasitic C=3.75f spiceprefix=X}
+C {lab_pin.sym} -220 130 0 0 {name=l81 lab=topa}
+C {lab_pin.sym} -220 190 0 0 {name=l82 lab=vss}
+T {top plate to VSS, 1.5% of C2: estimate until layout extraction replaces it} -200 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -220 360 0 0 {name=C7 model=cparasitic C=3.75f spiceprefix=X}
+C {lab_pin.sym} -220 330 0 0 {name=l83 lab=topb}
+C {lab_pin.sym} -220 390 0 0 {name=l84 lab=vss}
+T {as C6} -200 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -220 560 0 0 {name=C8 model=cparasitic C=3.75f spiceprefix=X}
+C {lab_pin.sym} -220 530 0 0 {name=l85 lab=topc}
+C {lab_pin.sym} -220 590 0 0 {name=l86 lab=vss}
+T {as C6} -200 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -220 760 0 0 {name=C9 model=cparasitic C=3.75f spiceprefix=X}
+C {lab_pin.sym} -220 730 0 0 {name=l87 lab=topd}
+C {lab_pin.sym} -220 790 0 0 {name=l88 lab=vss}
+T {as C6} -200 750 0 0 0.2 0.2 {}
