@@ -49,11 +49,12 @@ reln  elnsrc  eln   20k
 * ----------------------------------------------------------------------------
 * MCU core rail: regulator output, its decoupling capacitor and the chip's leads
 * ----------------------------------------------------------------------------
-.subckt host_rail supply vdd vss
+* rlead=1 is a bare rail, on which every switching edge bounces VSS
+.subckt host_rail supply vdd vss params: rlead=0.1
 rreg   supply  dec   1
 cdec   dec     0     100n
-rvdd   dec     vdd   0.1
-rvss   vss     0     0.1
+rvdd   dec     vdd   {rlead}
+rvss   vss     0     {rlead}
 .ends host_rail
 
 * ----------------------------------------------------------------------------
