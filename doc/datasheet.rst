@@ -13,8 +13,8 @@ as a ramp-compare conversion. The front end is a chopper-stabilised, fully diffe
 folded-cascode OTA whose gain is gm·R/2, with an rhigh load R across its outputs and a
 common-mode loop that holds the outputs at VREF + 75 mV. A passive switched-capacitor
 low-pass with four flying capacitors turns the differential output into one node F,
-referred to VREF, with a corner near 5 kHz. A continuous-time comparator trips when the
-host's RAMP crosses F.
+held on a capacitor to VREF, with a corner of 6 kHz to 12 kHz over the corners. A
+continuous-time comparator trips when the host's RAMP crosses F.
 
 The tail current of the OTA comes from a constant-gm reference on an rhigh resistor, so
 gm follows 1/R of the same material as the load. What is left (mismatch, corner,
@@ -56,7 +56,9 @@ sources and their cascodes, so the offsets of the input pair, the sinks and the 
 all leave the OTA as a square wave. C1 across the outputs and the filter remove it.
 Each flying capacitor samples the output in one chopper half; the two samples of one
 period are then placed between F and VREF together, so the square wave cancels inside
-each transfer. The filter time constant is R·C1 + (R + 1/(2·f_chop·C2))·C3.
+each transfer. The filter time constant is R·C1 + (R + 1/(2·f_chop·C2))·C3, plus
+about one period of delay between a sample and its transfer. C3 returns F to VREF, so
+F follows VREF while it settles after power-up and ignores a bounce of VSS.
 
 3.2 Calibration
 ~~~~~~~~~~~~~~~
@@ -141,15 +143,21 @@ Ripple error at the input (ripple)      2.84         2.36         2.30         u
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The filter figures come from a 1 mV differential step at code 16. The offset at F is F -
-VREF with zero input. The select edges are those of the logic's own flops, co-simulated.
+VREF with zero input, with an estimated parasitic of 1.5 % of C2 from each F-side plate
+of the flying capacitors to VSS until the layout is extracted. The filter rows come from
+nominal ``signoff sim`` runs on 21 December 2026, after C2 was resized to 250 fF and C3
+to 0.8 pF and returned to VREF, and not from the whole run; the other rows are the whole
+run's. The select edges are those of the logic's own flops, co-simulated.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Filter corner (filter)                  4.74         4.02         5.27         kHz
-Filter time constant (filter)           42.3         50.3         38.3         us
-Response at 1 kHz (filter)              101.1        98.7         102.0        %
-Offset at F, zero input (filter)        0.25         0.23         0.30         mV
+Filter corner (filter)                  8.84         6.27         11.56        kHz
+Filter time constant (filter)           22.3         30.3         18.3         us
+Response at 1 kHz (filter)              103.7        100.8        104.6        %
+Offset at F, zero input (filter)        1.57         1.31         1.92         mV
+Offset at F, zero input, 1 Ohm rail     -            1.31         1.94         mV
+(filter_rail)
 Delay at 5 mV overdrive (comp_delay)    0.69         0.96         0.48         us
 Current on (comp_delay)                 0.81         0.40         2.20         uA
 Current off (comp_delay)                0.43         0.05         7.9          nA
@@ -162,8 +170,12 @@ Select edge before its phase starts     2.00         2.01         2.00         u
 Clock cell current (clk_phases)         0.14         0.09         0.39         uA
 ======================================  ===========  ===========  ===========  =======
 
-The time constant is longer than the 34.9 us that 5.5 time constants in a 48-cycle
-window allow, at every corner (``signoff/pending``).
+The time constant moves in steps of one 4 us period, because F changes only when a pair
+of flying capacitors is transferred. The offset at F exceeds 1.5 mV at tt and ff_hot: the
+F-side plate loads carry the outputs' common mode, about 82 mV above VREF at tt, into F
+at every transfer (``signoff/pending``). Without those loads the same filter reads 0.20 mV
+at tt. On the 1 Ohm rail VSS bounces by 0.30 mV peak to peak at ss_cold and 0.79 mV at
+ff_hot, and F - VREF moves by 13 uV at ff_hot.
 
 4.4 Whole channel
 ~~~~~~~~~~~~~~~~~
@@ -230,6 +242,10 @@ total                                      610
 =============  =====  ===================  ==================
 
 \* The three stopped ss_cold channel runs cost 247 s to 899 s.
+
+With the resized filter, the nominal ``signoff sim`` runs of ``filter`` took 331 s, 345 s
+and 386 s at tt, ss_cold and ff_hot, and the new ``filter_rail`` 116 s and 73 s at
+ss_cold and ff_hot.
 
 The spec check took 85 minutes on 8 cores and ``.ci/run`` 86 minutes. The plan allows
 10 CPU minutes a channel run and 200 for the whole run, so on a machine with 2 cores CI

@@ -207,13 +207,21 @@ the state of that run. Figures are from the schematic netlists.
      - The kit's schematic MIM capacitor has no plate parasitics, so finding 2 cannot
        show before layout.
      - major
-     - Open. Estimated plate parasitics until extraction.
-     - Not run yet. Listed in ``signoff/pending``.
+     - A kit parasitic of 1.5 % of C2 (3.75 fF) from each F-side plate of the flying
+       capacitors to VSS in ``rudek_scf`` until extraction. Open: the loads carry the
+       outputs' common mode, about 82 mV above VREF, into F at every transfer, and no
+       passive change inside the filter removes that charge; a common mode nearer VREF
+       or a plate load under 1 % of C2 in the layout would.
+     - ``review_plate_parasitics`` (``filter``, ``f_offset_mv``): 1.57 mV at tt,
+       1.31 mV at ss_cold and 1.92 mV at ff_hot against 1.5 mV (nominal ``signoff sim``
+       runs, schematic), unmet and listed; 0.20 mV at tt without the loads.
    * - 19
      - C3 returns to VSS while VREF still rises at the first decision.
      - minor
-     - Open. Return C3 to VREF.
-     - Not run yet. Listed in ``signoff/pending``.
+     - C3 returns to VREF.
+     - Scratch runs of the filter deck at tt with VREF rising 33 uV/us: F - VREF
+       moves by -0.06 mV with C3 on VREF against -0.34 mV with C3 on VSS. The
+       channel's F at the first decision is not rerun yet; listed.
    * - 20
      - The saturation-margin row covers the OTA at code 16 only.
      - major
@@ -229,10 +237,11 @@ the state of that run. Figures are from the schematic netlists.
      - The filter time constant exceeds 34.9 us, so a 48-cycle window holds fewer than
        5.5 time constants.
      - major
-     - Open. Mend the filter or lengthen the window.
-     - ``review_tau`` (``filter``): 42.3 us at tt, 50.3 us at ss_cold and
-       38.3 us at ff_hot in the whole run of commit 77dce01 (schematic), unmet and
-       listed.
+     - C2 from 125 fF to 250 fF and C3 from 1.4 pF to 0.8 pF; C1 unchanged. The
+       corner rises to 6.3 kHz at ss_cold, 8.8 kHz at tt and 11.6 kHz at ff_hot.
+     - ``review_tau`` (``filter``): 22.3 us at tt, 30.3 us at ss_cold and 18.3 us at
+       ff_hot (nominal ``signoff sim`` runs, schematic), met; 42.3 us, 50.3 us and
+       38.3 us before.
    * - 23
      - The input pair's gate current moves the floating gates during CAL, about
        74 mV/ms in common mode at ff_hot.
@@ -284,5 +293,10 @@ was reviewed again by reading it against the requirements and the plan.
      - A VSS bounce when the transfer switches open shifts F, because C3 returns F to
        VSS while VREF is referred to the host's ground.
      - major
-     - Open. C3 to VREF (finding 19); filter and decision runs on a 1 Ohm rail.
-     - Not run yet. Listed in ``signoff/pending``.
+     - C3 to VREF (finding 19); the filter deck on a 1 Ohm rail (``filter_rail``).
+       Open: the decision bench on the 1 Ohm rail.
+     - ``review_rail_bounce`` (``filter_rail``): 1.31 mV at ss_cold and 1.94 mV at
+       ff_hot, with VSS bouncing 0.30 mV and 0.79 mV peak to peak; unmet by the plate
+       loads of finding 18 and listed. The 1 Ohm rail moves F - VREF by +13 uV at
+       ff_hot, against -55 uV with C3 on VSS (scratch runs of the same deck); with C3 on
+       VSS the ss_cold run stopped at 10.3 us at two clock delays.
