@@ -30,13 +30,19 @@ def step_figures(time, output, reference, t_step, cycle, frequency=1e3):
     t63 = np.interp(1 - np.exp(-1), shape[k - 1:k + 1], time[k - 1:k + 1])
     tau = t63 - t_step
 
-    # frequency response from the step
+    # frequency response from the step, integrated exactly over each linear piece: F
+    # moves in steps at each transfer, and a sampled derivative overstates those
+    grid = np.concatenate([[t_step], time[late]])
+    rise = np.diff(np.interp(grid, time, shape))
+    start = grid[:-1] - t_step
+    span = np.diff(grid)
+
     def response(f):
-        grid = time[late]
-        rising = np.interp(grid, time, shape)
-        derivative = np.gradient(rising, grid)
-        kernel = np.exp(-2j * np.pi * f * (grid - t_step))
-        return np.trapezoid(derivative * kernel, grid)
+        phase = 2 * np.pi * f * span
+        held = np.ones_like(phase, dtype=complex)
+        moving = phase > 0
+        held[moving] = (1 - np.exp(-1j * phase[moving])) / (1j * phase[moving])
+        return np.sum(rise * np.exp(-2j * np.pi * f * start) * held)
 
     frequencies = np.logspace(2, 6, 400)
     magnitude = np.abs([response(f) for f in frequencies])

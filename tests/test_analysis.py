@@ -89,6 +89,33 @@ def test_step_figures_first_order(height):
     assert figures["response"] == pytest.approx(1 / np.hypot(1, 1e3 / corner), rel=0.005)
 
 
+def staircase(t_step, delay, period, pole, stop=600e-6):
+    """F of a sampled first-order low-pass: a jump of (1 - pole) * pole**k at each
+    transfer, 1 ns long, on a 100 ns grid with two points at each jump."""
+    jumps = t_step + delay + period * np.arange(int((stop - t_step - delay) / period))
+    time = np.union1d(np.arange(0, stop, 100e-9), np.concatenate([jumps, jumps + 1e-9]))
+    sizes = (1 - pole) * pole ** np.arange(jumps.size)
+    ramps = np.clip((time[:, None] - jumps[None, :]) / 1e-9, 0, 1)
+    return time, ramps @ sizes
+
+
+def held_response(f, delay, period, pole):
+    turn = np.exp(-2j * np.pi * f * period)
+    return abs((1 - pole) * np.exp(-2j * np.pi * f * delay) / (1 - pole * turn))
+
+
+def test_step_figures_of_a_staircase():
+    delay, period, pole = 2.3e-6, 4e-6, np.exp(-4 / 20)
+    time, rise = staircase(100e-6, delay, period, pole)
+    output = 0.3 + 0.1 * rise
+    figures = step_figures(time, output, np.full_like(time, 0.3), 100e-6, 8e-6)
+    assert figures["response"] == pytest.approx(held_response(1e3, delay, period, pole), rel=1e-3)
+    frequencies = np.logspace(3, 5, 20001)
+    magnitude = held_response(frequencies, delay, period, pole)
+    corner = frequencies[np.nonzero(magnitude < 1 / np.sqrt(2))[0][0]]
+    assert figures["corner"] == pytest.approx(corner, rel=0.005)
+
+
 def test_step_figures_needs_a_step():
     time = np.linspace(0, 600e-6, 1000)
     flat = np.full_like(time, 0.3)
