@@ -13,7 +13,7 @@ as a ramp-compare conversion. The front end is a chopper-stabilised, fully diffe
 folded-cascode OTA whose gain is gm·R/2, with an rhigh load R across its outputs and a
 common-mode loop that holds the outputs at VREF + 75 mV. A passive switched-capacitor
 low-pass with four flying capacitors turns the differential output into one node F,
-held on a capacitor to VREF, with a corner of 6 kHz to 12 kHz over the corners. A
+held on a capacitor to VREF, with a corner of 6 kHz to 11 kHz over the corners. A
 continuous-time comparator trips when the host's RAMP crosses F.
 
 The tail current of the OTA comes from a constant-gm reference on an rhigh resistor, so
@@ -147,14 +147,17 @@ VREF with zero input, with an estimated parasitic of 1.5 % of C2 from each F-sid
 of the flying capacitors to VSS until the layout is extracted. The filter rows come from
 nominal ``signoff sim`` runs on 21 December 2026, after C2 was resized to 250 fF and C3
 to 0.8 pF and returned to VREF, and not from the whole run; the other rows are the whole
-run's. The select edges are those of the logic's own flops, co-simulated.
+run's. The corner and the response come from the step's Fourier transform taken
+piece by piece; the sampled derivative used before overstated both on F's steps, and
+read 4.72 kHz and 101.1 % at tt before the change where the exact transform gives
+4.49 kHz and 97.6 %. The select edges are those of the logic's own flops, co-simulated.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Filter corner (filter)                  8.84         6.27         11.56        kHz
+Filter corner (filter)                  8.28         6.08         10.83        kHz
 Filter time constant (filter)           22.3         30.3         18.3         us
-Response at 1 kHz (filter)              103.7        100.8        104.6        %
+Response at 1 kHz (filter)              99.2         98.6         99.5         %
 Offset at F, zero input (filter)        1.57         1.31         1.92         mV
 Offset at F, zero input, 1 Ohm rail     -            1.31         1.94         mV
 (filter_rail)

@@ -238,7 +238,8 @@ the state of that run. Figures are from the schematic netlists.
        5.5 time constants.
      - major
      - C2 from 125 fF to 250 fF and C3 from 1.4 pF to 0.8 pF; C1 unchanged. The
-       corner rises to 6.3 kHz at ss_cold, 8.8 kHz at tt and 11.6 kHz at ff_hot.
+       corner rises to 6.1 kHz at ss_cold, 8.3 kHz at tt and 10.8 kHz at ff_hot
+       (3.9 kHz and 4.5 kHz at ss_cold and tt before).
      - ``review_tau`` (``filter``): 22.3 us at tt, 30.3 us at ss_cold and 18.3 us at
        ff_hot (nominal ``signoff sim`` runs, schematic), met; 42.3 us, 50.3 us and
        38.3 us before.
