@@ -11,8 +11,8 @@ xrail    supply  vdd    vss     host_rail
 vreset   rstsrc  0      pwl(0 0 1u 0 1.005u {vdd})
 rreset   rstsrc  rst_n  1k
 
-* VREF comes up with the supply through 1 kOhm and 100 nF; 1 mV step at 1.6 ms
-xbath    vref    elp    eln     host_bath vin=1m tstep=1.6m tramp=1u
+* VREF comes up with the supply through 1 kOhm and 100 nF; 1 mV step at 1.48 ms
+xbath    vref    elp    eln     host_bath vin=1m tstep=1.48m tramp=1u
 
 * RAMP at VREF + 150 mV for the search, EN low
 vramp    rampsrc vref   0.15
@@ -38,7 +38,7 @@ ct4   trim4 vss  10f
 .option method=trap reltol=1e-4 trtol=7
 .control
 save v(xdut.xcore.f) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 20n 1.93m 0 100n
+tran 20n 1.74m 0 100n
 
 * search
 meas tran tdone when v(done)=0.6 rise=1
@@ -46,7 +46,7 @@ let search_ms = (tdone - 1u) * 1e3
 let code = 0
 let weight = 1
 foreach bit trim0 trim1 trim2 trim3 trim4
-  meas tran level find v($bit) at=1.92m
+  meas tran level find v($bit) at=1.73m
   let code = code + weight * (level gt 0.6)
   let weight = 2 * weight
 end
@@ -67,13 +67,13 @@ meas tran cmend   avg gatecm from=$&window to=$&windowend
 let gate_drift_mv = (cmend - cmstart) * 1e3
 
 * low-frequency gain: five filter cycles before the step and at the end; F falls
-* 150 mV when CAL ends, so the step waits 9 filter time constants after DONE
+* 150 mV when CAL ends, so the step waits 7 filter time constants of ss_cold after DONE
 if tdone gt 1.28m
   echo "search ended too late for the gain windows"
   quit 1
 end
-meas tran fbefore avg v(xdut.xcore.f) from=1.56m to=1.6m
-meas tran fafter  avg v(xdut.xcore.f) from=1.89m to=1.93m
+meas tran fbefore avg v(xdut.xcore.f) from=1.44m to=1.48m
+meas tran fafter  avg v(xdut.xcore.f) from=1.70m to=1.74m
 let gain = (fafter - fbefore) / 1m
 
 set wr_singlescale
