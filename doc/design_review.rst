@@ -252,8 +252,17 @@ the state of that run. Figures are from the schematic netlists.
      - The input pair's gate current moves the floating gates during CAL, about
        74 mV/ms in common mode at ff_hot.
      - major
-     - Open. Show the drift and the tail headroom at the end of the search.
-     - Not run yet. Listed in ``signoff/pending``.
+     - Shown small: the 31 pF divider of finding 14 holds the gates, and the tail
+       sources sit behind the trim cascode, so a drift of a few millivolts leaves their
+       headroom unchanged. No gate reset is added.
+     - ``gate_drift`` (code 31, clock held, gates floating on the injector for a full
+       search; rows ``review_gate_drift`` and ``review_gate_drift_mv``, nominal
+       ``signoff sim`` runs, schematic): the gate common mode moves -3.2 mV at tt,
+       -3.7 mV at ss_cold and +2.0 mV at ff_hot over 1.26 ms; the least margin of the
+       tail sources and cascode is 58.7, 22.9 and 117.0 mV at the end of the search
+       against 59.1, 23.6 and 117.0 mV at its start. At 1e12 Ohm the simulator's
+       capacitor shunts had drawn 120 pA from each gate, so they are now 1e15 Ohm.
+       The channel prints the same drift to DONE (``gate_drift_mv``).
 
 4. Findings on the clock-block change
 -------------------------------------
