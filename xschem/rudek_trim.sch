@@ -31,17 +31,29 @@ C {lab_pin.sym} 500 -600 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 540 -570 0 1 {name=l7 lab=nb}
 C {lab_pin.sym} 540 -600 0 1 {name=l8 lab=rs}
 T {4x the unit, own well so R_b sets n*UT*ln4; 0.4 uA} 580 -560 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1040 -600 0 0 {name=RB w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 -630 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 1040 -570 0 1 {name=l10 lab=rs}
-T {R_b: rhigh like the OTA load, so gm tracks 1/R_b} 1100 -560 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -600 0 0 {name=MREF3 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RB1 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -630 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 1000 -570 0 1 {name=l10 lab=rbl}
+T {R_b: rhigh like the OTA load, so gm tracks 1/R_b} 1060 -620 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1000 -480 0 0 {name=RB2 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -510 0 1 {name=l163 lab=rbl}
+C {lab_pin.sym} 1000 -450 0 1 {name=l164 lab=rs}
+T {R_b in four units: same value, 4x the area for matching} 1060 -500 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1300 -600 0 0 {name=RB3 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -630 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 1300 -570 0 1 {name=l166 lab=rbr}
+T {R_b unit, parallel leg} 1360 -620 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1300 -480 0 0 {name=RB4 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -510 0 1 {name=l167 lab=rbr}
+C {lab_pin.sym} 1300 -450 0 1 {name=l168 lab=rs}
+T {R_b unit, parallel leg} 1360 -500 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -600 0 0 {name=MREF3 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -630 0 1 {name=l11 lab=pg}
 C {lab_pin.sym} 1540 -600 0 0 {name=l12 lab=nb}
 C {lab_pin.sym} 1580 -570 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1580 -600 0 1 {name=l14 lab=vss}
-T {1:1 mirror, long for supply rejection} 1620 -560 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -600 0 0 {name=MREF4 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:1 mirror, long for supply rejection; 4x area: its mismatch moves ln4} 1620 -560 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -600 0 0 {name=MREF4 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -630 0 1 {name=l15 lab=nb}
 C {lab_pin.sym} 2060 -600 0 0 {name=l16 lab=nb}
 C {lab_pin.sym} 2100 -570 0 1 {name=l17 lab=vss}
@@ -69,30 +81,30 @@ C {lab_pin.sym} 1580 -310 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1580 -340 0 1 {name=l30 lab=vss}
 T {pulls pg down out of the zero state; long to limit the kick} 1620 -300 0 0 0.16 0.16 {}
 T {DAC gate and cascode bias} -60 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MSINK1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MSINK1 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l31 lab=pd}
 C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=nb}
 C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l34 lab=vss}
-T {copy of the reference current into the DAC diode} 60 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=4.21u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of the reference current into the DAC diode, matched to MREF4} 60 -40 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -110 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 500 -80 0 0 {name=l36 lab=pd}
 C {lab_pin.sym} 540 -50 0 1 {name=l37 lab=pd}
 C {lab_pin.sym} 540 -80 0 1 {name=l38 lab=vdd}
-T {DAC diode: Inom = 7.7 uA, the tail that gives 100 V/V at code 16 at tt} 580 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -80 0 0 {name=MSINK2 l=8u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DAC diode: unit 136 nA at tt, so 58 units at code 16 give a 7.9 uA tail} 580 -40 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -80 0 0 {name=MSINK2 l=16u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 1 {name=l39 lab=vcas}
 C {lab_pin.sym} 1020 -80 0 0 {name=l40 lab=nb}
 C {lab_pin.sym} 1060 -50 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1060 -80 0 1 {name=l42 lab=vss}
 T {cascode bias current, 0.15 uA} 1100 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -80 0 0 {name=MVCAS l=16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -80 0 0 {name=MVCAS l=32u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -110 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1540 -80 0 0 {name=l44 lab=vcas}
 C {lab_pin.sym} 1580 -50 0 1 {name=l45 lab=vcas}
 C {lab_pin.sym} 1580 -80 0 1 {name=l46 lab=vdd}
-T {narrow diode: vcas puts the DAC drains ~0.18 V below vdd} 1620 -40 0 0 0.16 0.16 {}
+T {long narrow diode: DAC drains ~0.19 V below vdd, headroom shared with MCAS} 1620 -40 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -80 0 0 {name=MCAS l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 -110 0 1 {name=l47 lab=sum}
 C {lab_pin.sym} 2060 -80 0 0 {name=l48 lab=vcas}
@@ -100,13 +112,13 @@ C {lab_pin.sym} 2100 -50 0 1 {name=l49 lab=itail}
 C {lab_pin.sym} 2100 -80 0 1 {name=l50 lab=vdd}
 T {shared cascode, weak inversion for headroom at itail ~0.8 V} 2140 -40 0 0 0.16 0.16 {}
 T {DAC branches} -60 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MBASE l=8u w=64u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MBASE l=8u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} -20 180 0 0 {name=l52 lab=pd}
 C {lab_pin.sym} 20 210 0 1 {name=l53 lab=xb}
 C {lab_pin.sym} 20 180 0 1 {name=l54 lab=vdd}
-T {base 0.8 Inom = 64 units, one device} 60 220 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=MSWB l=0.5u w=64u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base 42 units: codes 2 to 29 span 0.79 to 1.28 of the tt tail at 100 V/V} 60 220 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=MSWB l=0.5u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 150 0 1 {name=l55 lab=xb}
 C {lab_pin.sym} 500 180 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 540 210 0 1 {name=l57 lab=sum}
