@@ -87,12 +87,12 @@ C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=nb}
 C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l34 lab=vss}
 T {copy of the reference current into the DAC diode, matched to MREF4} 60 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=2.28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -110 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 500 -80 0 0 {name=l36 lab=pd}
 C {lab_pin.sym} 540 -50 0 1 {name=l37 lab=pd}
 C {lab_pin.sym} 540 -80 0 1 {name=l38 lab=vdd}
-T {DAC diode: unit 136 nA at tt, so 58 units at code 16 give a 7.9 uA tail} 580 -40 0 0 0.16 0.16 {}
+T {DAC diode: sets the unit, 51 units at code 16 fill the OTA current budget at tt} 580 -40 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -80 0 0 {name=MSINK2 l=16u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 1 {name=l39 lab=vcas}
 C {lab_pin.sym} 1020 -80 0 0 {name=l40 lab=nb}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 2100 -50 0 1 {name=l49 lab=itail}
 C {lab_pin.sym} 2100 -80 0 1 {name=l50 lab=vdd}
 T {shared cascode, weak inversion for headroom at itail ~0.8 V} 2140 -40 0 0 0.16 0.16 {}
 T {DAC branches} -60 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MBASE l=8u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MBASE l=8u w=35u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} -20 180 0 0 {name=l52 lab=pd}
 C {lab_pin.sym} 20 210 0 1 {name=l53 lab=xb}
 C {lab_pin.sym} 20 180 0 1 {name=l54 lab=vdd}
-T {base 42 units: codes 2 to 29 span 0.79 to 1.28 of the tt tail at 100 V/V} 60 220 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=MSWB l=0.5u w=42u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base 35 units: codes 2 to 29 span 0.73 to 1.26 of the tail at code 16} 60 220 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=MSWB l=0.5u w=35u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 150 0 1 {name=l55 lab=xb}
 C {lab_pin.sym} 500 180 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 540 210 0 1 {name=l57 lab=sum}
