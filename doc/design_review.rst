@@ -185,8 +185,22 @@ the state of that run. Figures are from the schematic netlists.
    * - 15
      - The trim range is centred on tt; at ff_hot the search ended at codes 24 to 31.
      - major
-     - Open. Re-centre and widen the range once finding 14 is fixed.
-     - Not run yet. Listed in ``signoff/pending``.
+     - Fixed in the schematic. At code 16 the ``trim_range`` terms show where gm·R
+       goes: R over R_b holds within 0.1 % and the folding share stays at 0.871, but
+       the reference doubles every current at ff_hot, so the pair's gm/Id falls from
+       22.4 to 16.3 (gm·R_b 13.89 to 13.36) and the cascodes' output resistance falls
+       faster than R (R parallel R_out over R 0.827 to 0.796). At ss_cold gm·R_b falls
+       to 13.41 and the output share rises to 0.871. The DAC now has a 35-unit base
+       and a unit of 161 nA at tt (was 64 units of 96 nA), so the tail runs from 0.69
+       to 1.29 of its code-16 value, and code 16 stays within the OTA's 14 uA at tt.
+       R_b is four unit segments and the NMOS mirror and sink have four times the
+       area, which halves the spread of the reference over samples. The target is
+       the held gain of 101.3 V/V, because the channel reads 1.2 to 1.3 % below the
+       held OTA (``untrimmed`` at code 16: 102.6 and 94.4 V/V at tt and ff_hot against
+       103.9 and 95.5 V/V held).
+     - ``review_trim_range`` (``trim_range``, 30 samples, schematic): the code that
+       gives 100 V/V lies at 11.2 to 17.5 at tt, 8.0 to 14.3 at ss_cold and 20.3 to 28.1 at
+       ff_hot.
    * - 16
      - The residual offset at F reads -16 to +66 uV input-referred at ff_hot against
        15 uV, and its row is judged at tt alone.
@@ -217,8 +231,14 @@ the state of that run. Figures are from the schematic netlists.
    * - 20
      - The saturation-margin row covers the OTA at code 16 only.
      - major
-     - Open. Add the trim, sink and comparator bias devices, at codes 0 and 31.
-     - Not run yet. Listed in ``signoff/pending``.
+     - Fixed in the schematic. ``ota_dc`` takes both margins at codes 0, 16 and 31.
+       The reference, DAC diode, base, bits, half unit, cascode and its bias, the
+       NMOS sinks and the iota and comparator bias sources have their own row. The
+       base stood 2 mV inside triode at code 31 at ss_cold, so the cascode's bias
+       diode is twice as long and puts the DAC drains 60 mV lower.
+     - ``review_bias_margin`` (``ota_dc``, schematic): 101, 50 and 56 mV at tt,
+       ss_cold and ff_hot. ``review_sat_margin``: 16.8, 20.2 and 1.8 mV, the least at
+       ff_hot from the NMOS cascode at code 0.
    * - 21
      - The injector, reference mirror, half unit, sinks, CMFB devices and load
        resistors are not built from matching units.
