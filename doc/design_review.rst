@@ -194,7 +194,8 @@ the state of that run. Figures are from the schematic netlists.
        and a unit of 161 nA at tt (was 64 units of 96 nA), so the tail runs from 0.69
        to 1.29 of its code-16 value, and code 16 stays within the OTA's 14 uA at tt.
        R_b is four unit segments and the NMOS mirror and sink have four times the
-       area, which halves the spread of the reference over samples. The target is
+       area, which narrows the gain spread at code 16 at tt from about 2.4 % to
+       1.7 % (one sigma, 13 and 30 samples). The target is
        the held gain of 101.3 V/V, because the channel reads 1.2 to 1.3 % below the
        held OTA (``untrimmed`` at code 16: 102.6 and 94.4 V/V at tt and ff_hot against
        103.9 and 95.5 V/V held).
