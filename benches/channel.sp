@@ -35,7 +35,7 @@ ct2   trim2 vss  10f
 ct3   trim3 vss  10f
 ct4   trim4 vss  10f
 
-.option method=trap reltol=1e-4 trtol=7
+.option method=trap reltol=3e-4 trtol=7
 .control
 save v(xdut.xcore.f) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 20n 1.74m 0 100n
