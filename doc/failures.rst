@@ -138,3 +138,37 @@ keeps the trapezoidal method, under which it ran to its end at tt and ff_hot in 
 Two filter runs gave no figures: ngspice writes two points at the same time at a
 breakpoint, and the time constant's slope divided by a zero time step. The table reader
 now keeps the later of repeated points.
+
+14. Channel run over its CPU budget
+-----------------------------------
+A channel run cost 2037 CPU s at tt for 1.93 ms, against 600 s. Device evaluation takes
+90 % of it, and 420 of the 480 accepted time points of each 4 us period fall in the first
+20 ns after the two clock edges, in two groups: the edge through the first cells
+(2 to 5 ns) and the RC-delayed phase (7 to 9 ns). On a 120 us cut of the channel deck the
+iteration count did not move with trtol 1, 7 or 50, with itl4 30 or 100, with abstol
+1e-10 or vntol 10 uV (all within 2 %), nor with a 300 ns step limit (1 %); reltol 3e-4 cut
+it by 16 %. On the whole deck at tt, reltol 3e-4 took 902 k iterations and 1702 s against
+1080 k and 2059 s at 1e-4, with the same code and a gain of 95.984 against 95.975 V/V, so
+the channel runs at 3e-4. The filter now settles in 30 us at ss_cold (entry 16), so the
+gain step comes 220 us after DONE and the run ends at 1.74 ms. A run is still well over
+10 CPU minutes, and the budget row stays open.
+
+15. Floating gates pulled by the simulator's capacitor shunts
+-------------------------------------------------------------
+The first gate drift runs with the unit-cell injector read about -3 mV over a search at
+every corner, cold or hot, so the cause was not the gate current. Each kit MIM capacitor
+has an inner node behind 55 mOhm, and the 1e12 Ohm shunt that the benches put on every
+node drew 0.3 pA from each of the 393 units on a gate, about 120 pA. The shunt is now
+1e15 Ohm, and the drift reads +2.0 mV at ff_hot, the sign of the gate current.
+
+16. Filter time constant over the decision window
+-------------------------------------------------
+The filter time constant was 42.3 us at tt and 50.3 us at ss_cold against 34.9 us,
+because the OTA's 2.9 MOhm output resistance sits in series with the switched C2. C2 went
+from 125 fF to 250 fF and C3 from 1.4 pF to 0.8 pF, returned to VREF: 22.3 us at tt and
+30.3 us at ss_cold. The corner rose to 8.3 kHz at tt. With the estimated plate loads of
+1.5 % of C2 on the F-side plates, F - VREF reads 1.57 mV at tt and 1.92 mV at ff_hot
+with zero input, over its 1.5 mV limit: those loads carry the outputs' common mode, 82 mV
+above VREF, into F at every transfer. The layout must hold that load under 1 % of C2.
+The old step-response script took a sampled derivative of F, which moves in steps, and
+read the corner and the 1 kHz response high; it now integrates each linear piece.
