@@ -26,7 +26,7 @@ cout out vss 10f
 
 .option method=gear reltol=1e-4
 .control
-save i(vsupply) v(supply) v(xdut.f)
+save i(vsupply) v(supply) v(xdut.f) v(ramp) v(out)
 tran 20n 220u 0 100n
 let power = -v(supply) * i(vsupply)
 meas tran pavg avg power from=20u to=220u
@@ -36,8 +36,27 @@ let power_uw = pavg * 1e6
 meas tran fswing pp v(xdut.f) from=110u to=190u
 let conversion_pp_uv = fswing / 100 * 1e6
 
+* captured code against the static F: RAMP at the first rising edge of OUT in the
+* second conversion, against F averaged over the clock period before EN rises
+let conversion_error_uv = 1e6
+let conversion_f_move_uv = 1e6
+let conversion_lag_uv = 1e6
+let vmid = vecmax(v(supply))/2
+meas tran f_static avg v(xdut.f) from=106u to=110u
+meas tran t_trip when v(out)=$&vmid rise=1 td=110u
+meas tran ramp_trip find v(ramp) at=$&t_trip
+meas tran f_trip find v(xdut.f) at=$&t_trip
+if (t_trip > 110u) & (t_trip < 190u)
+  let conversion_error_uv = (ramp_trip - f_static) / 100 * 1e6
+  let conversion_f_move_uv = (f_trip - f_static) / 100 * 1e6
+  let conversion_lag_uv = (ramp_trip - f_trip) / 100 * 1e6
+end
+
 echo "power_uw = $&power_uw"
 echo "conversion_pp_uv = $&conversion_pp_uv"
+echo "conversion_error_uv = $&conversion_error_uv"
+echo "conversion_f_move_uv = $&conversion_f_move_uv"
+echo "conversion_lag_uv = $&conversion_lag_uv"
 
 * run time of the analyses, for the datasheet
 rusage all

@@ -1,6 +1,7 @@
 * ============================================================================
 * startup.sp    Bias reference start-up from a supply ramp
 * ============================================================================
+.include benches/lib/drive.spice
 
 .param t_ramp=1u
 
@@ -24,10 +25,9 @@ xpairp vss vref tailsrc vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
 xpairn vss vref tailsrc vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
 xiota iota iota vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 
-* comparator at the calibration level
-vfsrc fsrc 0 0.45
-rfsrc fsrc f 100k
-cf f 0 1.4p
+* comparator at the calibration level, F behind the filter's own impedance
+xfilter f vss filter_output vf=0.45
+.ic v(f)=0.45
 vramp rampsrc 0 0.46
 rramp rampsrc ramp 1k
 xcomp vdd vss f ramp en icomp out rudek_comp

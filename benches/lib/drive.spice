@@ -80,3 +80,15 @@ vreset  rstsrc  0      pwl(0 0 {trst} 0 {trst + 5n} {vdd})
 rreset  rstsrc  rst_n  1k
 xlogic  vdd vss fclk rst_n sel1 sel2  rudek_select
 .ends host_logic_select
+
+* ----------------------------------------------------------------------------
+* Filter output F for block benches: C3 and its return, tau near 40 us
+* ----------------------------------------------------------------------------
+* The return stands for the flying C2 at 250 kHz in series with the OTA's 2.5 MOhm
+* load: 28 MOhm of rhigh, so a charge that the comparator puts on F stays as long
+* as it would behind the real filter.
+.subckt filter_output f vss params: vf=0.45
+vlevel   level   0     {vf}
+xreturn  level   f     vss  rhigh     w=0.5e-6   l=9470e-6  m=1 b=0
+xhold    f       vss        cap_cmim  w=30.5e-6  l=30.5e-6  m=1
+.ends filter_output
