@@ -92,6 +92,6 @@ echo "f_pp_mv = $&f_pp_mv"
 echo "i_on_ua = $&i_on_ua"
 echo "i_off_na = $&i_off_na"
 echo "out_off_mv = $&out_off_mv"
-rusage totaltime
+rusage all
 .endc
 .end

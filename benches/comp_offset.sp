@@ -44,6 +44,6 @@ meas dc ramp_trip when v(out)=$&vmid rise=1
 meas dc f_trip find v(f) when v(out)=$&vmid rise=1
 let offset_mv = (ramp_trip - f_trip)*1e3
 echo "offset_mv = $&offset_mv"
-rusage totaltime
+rusage all
 .endc
 .end
