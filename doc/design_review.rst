@@ -167,12 +167,13 @@ the state of that run. Figures are from the schematic netlists.
      - One channel run cost about 40 CPU minutes, too much for twelve runs in CI on two
        cores.
      - major
-     - Open. The truncation tolerance at its default (trtol 7) did not change the
-       channel's steps.
-     - Open. A channel run costs 39 to 46 CPU minutes at tt and ff_hot in the whole
-       run of commit 77dce01 (schematic), and the whole run about 610 CPU minutes; the
-       step count of the channel was the same at trtol 1 and 7, so the tolerance
-       bought nothing there. Listed as ``channel_cpu``.
+     - Open after three attempts (``doc/failures.rst``, entry 14). The truncation
+       tolerance, the iteration limit, abstol, vntol and the step limit left the
+       iteration count within 2 %; reltol 3e-4 cut it by 16 % with the gain within
+       0.01 %, so the channel uses it. The faster filter lets the run end at 1.74 ms.
+     - Channel runs at tt, ss_cold and ff_hot (``signoff sim``, nominal, schematic):
+       2025, 1995 and 1844 CPU s, against 2059 s at tt before. The CPU of the whole
+       run is in the datasheet. Listed as ``channel_cpu``.
    * - 14
      - The gate, switch and wiring capacitance make the injected step 1/95.7 of
        RAMP - VREF, so the search trims the gain to about 95.7 V/V.
@@ -220,9 +221,20 @@ the state of that run. Figures are from the schematic netlists.
      - The comparator's first-stage mirror starves when RAMP passes F, and its input
        device loads F with about 2 pF of channel charge.
      - major
-     - Open. Keep the pair saturated and reshape it; drive F from the filter in every
-       bench.
-     - ``power`` (``conversion_pp_uv``, row ``review_conversion``), listed.
+     - F drives the diode-loaded side of a 64/2 um pair, so the F-side device always
+       carries at least half the tail current and stays saturated; equal mirror
+       ratios in the second stage. The comparator benches take F from a kit
+       equivalent of the filter's output (1.4 pF and 28 MOhm rhigh) in place of
+       100 kOhm. Open: the offset, the conversion error and a decision 0.5 mV from
+       the threshold at ff_hot.
+     - ``comp_delay`` (nominal, schematic): F moves 0.29, 0.22 and 0.52 mV peak to
+       peak at tt, ss_cold and ff_hot (78 to 93 mV before). ``review_conversion``
+       (``power``): 107, 101 and 138 uV input-referred against 5 uV, of which F's
+       own movement is 81, 62 and 113 uV and the comparator's lag on the ramp the
+       rest. ``review_comp_offset`` (``comp_offset``, 30 samples at tt): 2.8 mV as
+       three sigma against 1 mV (2.1 mV for the old comparator on the same bench).
+       ``review_comp_near``: met at tt and ss_cold, missed at ff_hot, where F rises
+       0.45 mV during the decisions. All three are listed.
    * - 18
      - The kit's schematic MIM capacitor has no plate parasitics, so finding 2 cannot
        show before layout.
