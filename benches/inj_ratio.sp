@@ -29,7 +29,9 @@ cout out vss 10f
 * F starts at VREF, so the filter needs no long settling
 .ic v(xdut.f)=0.3
 
-.option method=gear reltol=1e-4
+* With the 1e15 Ohm capacitor shunts of the other benches the operating point fails and
+* falls back to a transient one, which leaves VREF low; the ratio does not see the shunts.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(xdut.gp) v(xdut.gn) v(ramp) v(vref)
 tran 20n 38.3u 0 50n

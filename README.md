@@ -84,6 +84,7 @@ wait, five decisions, DONE, recording at zero input and the 1 mV step. It was ma
 make          # netlists, logic image, and the channel at typical: gain, code, search time
 make test     # what CI runs: build, logic testbench, signoff run, pending list, unit tests
 make standin  # the channel at ss_cold with the host clock 10 ps later (stand-in, see below)
+make crossings  # each block's shortest bench at the supply, temperature and passive crossings
 ```
 
 `make test` needs the sign-off command `signoff`, which the project uses but does not
