@@ -83,43 +83,59 @@ at which OUT falls. The full scale is +-2 mV at the input.
 ------------------
 
 The figures below come from the whole run ``signoff run signoff/rudek.toml`` of commit
-77dce01 in a clean clone, on the schematic netlists (xschem leaves with junction areas,
-kit wire-load capacitors on the nets between blocks). A figure from another run says so.
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot
-(1.32 V, 85 C, passives bcs). No block is drawn yet, so no figure is from an extracted
-layout.
+da29889 in a clean clone (``.ci/run`` with an empty HOME), on the schematic netlists
+(xschem leaves with junction areas, kit wire-load capacitors on the nets between blocks,
+estimated plate loads on the flying capacitors). That run ended in SIGNOFF FAIL on one
+item, the injector bench at tt, whose operating point failed; the bench now runs with
+1e12 Ohm capacitor shunts, and its figures come from nominal ``signoff sim`` runs of
+commit 6db7ef1. A figure from another run says so. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). No block
+is drawn yet, so no figure is from an extracted layout.
+
+In seven runs of that whole run the operating point failed and ngspice fell back to a
+transient one, which starts VREF low on its 100 us time constant: ``decision``,
+``gate_drift`` and ``power`` at tt, ``untrimmed`` at tt samples 1 and 2, ``trim_range``
+at ff_hot sample 17 and the channel at ss_cold sample 2 (``signoff/pending``,
+``op_fallback``). Figures of those runs that need VREF settled at the start, marked (f)
+below, are suspect.
 
 4.1 Amplifier and trim
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The low-frequency gain at the preset code is set by the constant-gm tail; the search
-then trims it. The table gives the OTA's own figures with the choppers held, and the
-trim DAC's. The tail currents at ss_cold and ff_hot come from ``signoff sim`` runs of
-the same ``trim_dac`` bench on 20 December 2026, because no row of the whole run asks for
-them there.
+The OTA's own figures are taken with the choppers held. The trim DAC runs from 0.69 to
+1.29 of its code-16 tail current, and ``trim_range`` finds the code that gives 100 V/V
+over 30 mismatch samples at each corner.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Gain at code 16 (ota_dc)                99.9         101.5        92.4         V/V
-Output common mode (ota_dc)             382          365          403          mV
-Least saturation margin (ota_dc)        18.6         21.1         23.7         mV
-OTA current with CMFB (ota_dc)          13.6         6.9          27.7         uA
-CMFB phase margin (cmfb_loop)           58.8         50.5         59.9         deg
-CMFB unity-gain frequency (cmfb_loop)   1.79         1.06         2.95         MHz
-Tail current, code 0 / 16 / 31          6.12 / 7.64  3.20 / 4.00  12.3 / 15.4  uA
-(trim_dac)                              / 9.07       / 4.74       / 18.3
-Reference and mirrors (trim_dac)        1.16                                   uA
-DNL at the carry, 3 samples (trim_dac)  -0.037 to                              LSB
-                                        0.045
-Reference start-up, 1 us / 1 ms ramp    7.5 / 0      10.6 / 0     5.3 / 0      us
+Gain at code 16, held (ota_dc)          103.9        107.4        95.5         V/V
+Output common mode (ota_dc)             391          372          415          mV
+Least OTA saturation margin, codes 0,   16.8         20.2         1.8          mV
+16 and 31 (ota_dc)
+Least bias margin (ota_dc)              101.0        50.3         55.7         mV
+OTA current with CMFB (ota_dc)          13.94        7.21         28.3         uA
+CMFB phase margin (cmfb_loop)           59.0         50.8         60.4         deg
+CMFB unity-gain frequency (cmfb_loop)   1.69         1.02         2.78         MHz
+Tail current, code 0 / 16 / 31          5.65 / 8.22                            uA
+(trim_dac)                              / 10.64
+Reference and mirrors (trim_dac)        1.10                                   uA
+DNL at the carry, 3 samples (trim_dac)  -0.053 to                              LSB
+                                        -0.012
+Code for 100 V/V, 30 samples            11.2 to      8.0 to       20.3 to
+(trim_range)                            17.5         14.3         28.1
+Reference start-up, 1 us / 1 ms ramp    7.3 / 0      10.2 / 0     5.4 / 0      us
 (startup)
+Gate drift over a search at code 31     -3.2 (f)     0.21         2.19         mV
+(gate_drift)
+Tail margin at the end of it            101.0        50.2         89.8         mV
+(gate_drift)
 ======================================  ===========  ===========  ===========  =======
 
-Every bias current follows the constant-gm reference, about half of tt at ss_cold and
-twice at ff_hot; gm·R stays near 100 V/V because gm follows 1/R_b of the load's own
-material. The trim range (0.80 to 1.19 of the nominal tail) covers the 92.4 to 101.5 V/V
-spread at code 16 above, but not yet the spread over mismatch samples (section 4.4).
+The constant-gm reference doubles every current from tt to ff_hot, so the pair's gm/Id
+falls and the cascodes' output resistance falls faster than R: the held gain at code 16
+moves from 107.4 to 95.5 V/V, and the trim range is centred so that every corner and
+sample lands within codes 2 to 29 (``doc/design_review.rst``, finding 15).
 
 4.2 Noise and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -133,126 +149,177 @@ referred to the input, that 10 mVpp at 250 kHz on the supply pins causes.
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Input noise, 1 Hz to 5 kHz (noise)      2.42         2.56         2.31         uVrms
-White floor near 250 kHz (noise)        34.2         36.2         32.6         nV/rtHz
-PSR at 1 kHz, worst of 3 samples (psr)  63.0         58.8         67.0         dB
-Ripple error at the input (ripple)      2.84         2.36         2.30         uV
+Input noise, 1 Hz to 5 kHz (noise)      2.36         2.48         2.26         uVrms
+White floor near 250 kHz (noise)        33.3         35.0         32.0         nV/rtHz
+PSR at 1 kHz, worst of 3 samples (psr)  71.3         68.9         75.0         dB
+Ripple error at the input (ripple)      3.28         3.00         3.44         uV
 ======================================  ===========  ===========  ===========  =======
+
+The PSR rose from 58.8 to 63.0 dB in the run of commit 77dce01 to 68.9 to 75.0 dB
+mainly because the capacitor shunts went from 1e12 to 1e15 Ohm (``doc/failures.rst``,
+entry 15).
 
 4.3 Filter, comparator and clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The filter figures come from a 1 mV differential step at code 16. The offset at F is F -
-VREF with zero input, with an estimated parasitic of 1.5 % of C2 from each F-side plate
-of the flying capacitors to VSS until the layout is extracted. The filter rows come from
-nominal ``signoff sim`` runs on 21 December 2026, after C2 was resized to 250 fF and C3
-to 0.8 pF and returned to VREF, and not from the whole run; the other rows are the whole
-run's. The corner and the response come from the step's Fourier transform taken
-piece by piece; the sampled derivative used before overstated both on F's steps, and
-read 4.72 kHz and 101.1 % at tt before the change where the exact transform gives
-4.49 kHz and 97.6 %. The select edges are those of the logic's own flops, co-simulated.
+VREF with zero input, with the estimated parasitic of 1.5 % of C2 from each F-side plate
+of the flying capacitors to VSS. The corner and the response come from the step's
+Fourier transform taken piece by piece. The comparator benches take F from a kit
+equivalent of the filter's output (1.4 pF and 28 MOhm of rhigh), and the conversion
+error is RAMP at the comparator's trip minus F before the conversion, referred to the
+input, in ``power``.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Filter corner (filter)                  8.28         6.08         10.83        kHz
+Filter corner (filter)                  8.21         6.05         10.77        kHz
 Filter time constant (filter)           22.3         30.3         18.3         us
 Response at 1 kHz (filter)              99.2         98.6         99.5         %
-Offset at F, zero input (filter)        1.57         1.31         1.92         mV
-Offset at F, zero input, 1 Ohm rail     -            1.31         1.94         mV
+Offset at F, zero input (filter)        1.77         1.46         2.13         mV
+Offset at F, zero input, 1 Ohm rail     -            1.46         2.15         mV
 (filter_rail)
-Delay at 5 mV overdrive (comp_delay)    0.69         0.96         0.48         us
-Current on (comp_delay)                 0.81         0.40         2.20         uA
-Current off (comp_delay)                0.43         0.05         7.9          nA
+Injector ratio error, code 16           +0.009       +0.134       -0.163       %
+(inj_ratio, commit 6db7ef1)
+Delay at 5 mV overdrive (comp_delay)    0.58         0.78         0.38         us
+F peak to peak at the trips             0.27         0.21         0.51         mV
+(comp_delay)
+Decision 0.5 mV from RAMP (comp_delay)  right        right        wrong
+Current on (comp_delay)                 0.61         0.30         1.55         uA
+Current off (comp_delay)                0.60         0.17         9.5          nA
+Offset, 3 sigma of 30 samples           -2.20 to                               mV
+(comp_offset)                           +2.01
+Conversion error at the input (power)   242 (f)      82           89           uV
 Dead time, least to largest             4.71 to      7.86 to      2.82 to      ns
 (clk_phases)                            4.93         8.18         2.90
 Select edge after its phase ends        1.20         1.18         1.20         ns
 (clk_phases)
 Select edge before its phase starts     2.00         2.01         2.00         us
 (clk_phases)
-Clock cell current (clk_phases)         0.14         0.09         0.39         uA
 ======================================  ===========  ===========  ===========  =======
 
-The time constant moves in steps of one 4 us period, because F changes only when a pair
-of flying capacitors is transferred. The offset at F exceeds 1.5 mV at tt and ff_hot: the
-F-side plate loads carry the outputs' common mode, about 82 mV above VREF at tt, into F
-at every transfer (``signoff/pending``). Without those loads the same filter reads 0.20 mV
-at tt. On the 1 Ohm rail VSS bounces by 0.30 mV peak to peak at ss_cold and 0.79 mV at
-ff_hot, and F - VREF moves by 13 uV at ff_hot.
+The offset at F exceeds 1.5 mV at tt and ff_hot: the F-side plate loads carry the
+outputs' common mode, about 82 mV above VREF, into F at every transfer, and the layout
+must keep them under 1 % of C2. The comparator's conversion error is mostly F's own
+movement at each enable edge, and the rest its lag on the 5 mV/us ramp. Both stand on
+``signoff/pending``.
 
 4.4 Whole channel
 ~~~~~~~~~~~~~~~~~
 
 The channel bench ramps the supply in 1 us, releases RST_N at the end of the ramp, runs
 the search with RAMP at VREF + 150 mV, and then reads the low-frequency gain from a 1 mV
-step on the electrodes. The table gives the nominal run and the three mismatch samples
-at each corner.
+step on the electrodes 220 us after DONE. The table gives the nominal run and the three
+mismatch samples at each corner. Every channel run ran to its end.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (channel)                        tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Trimmed gain, nominal                   95.97        stopped      96.06        V/V
-Trimmed gain, 3 samples                 94.33 to     97.49, two   94.25 to     V/V
-                                        99.44        stopped      98.41
-Selected code, nominal and samples      12; 16, 9,   -; 11        24; 28, 21,
-                                        9                         20
+Trimmed gain, nominal                   98.88        98.88        97.62        V/V
+Trimmed gain, 3 samples                 95.31 to     96.29 to     93.70 to     V/V
+                                        102.02       101.84       100.60
+Selected code, nominal; samples         13; 10, 11,  11; 9, 9,    20; 16, 17,
+                                        16           13           24
 Search time from reset release          1.26         1.26         1.26         ms
-F - VREF at the end of the search       148.3 to     150.1        150.3 to     mV
-                                        153.6                     152.8
-Gain at code 16 without search,         98.6 to      101.7 to     89.8 to      V/V
-3 samples (untrimmed)                   106.5        116.9        94.0
-Residual offset at F, input-referred,   -58.8 to     -109.5 to    -32.2 to     uV
-3 samples (untrimmed)                   48.3         47.3         56.6
-One search decision (decision)          199.5        215.7        185.8        us
-Power, recording and converting         20.4         9.4          46.2         uW
+F - VREF at the end of the search       149.7        148.6        150.7        mV
+F ripple at the end of the search       0.57         0.39         1.22         mV
+Gate drift from CAL to DONE             0.38         -0.06        2.58         mV
+Gain at code 16 without search,         100.9 to     100.8 to     92.9 to      V/V
+3 samples (untrimmed)                   101.6        107.2        94.6
+Residual offset at F, input-referred,   3.5 to       -10.7 to     -6.8 to      uV
+samples (untrimmed)                     62.8 (f)     92.6         69.9
+One search decision (decision)          205.7 (f)    127.3        75.6         us
+Power, recording and converting         21.9         10.3         48.9         uW
 (power)
 ======================================  ===========  ===========  ===========  =======
 
-The search trims the gain to about 96 V/V, 4 % low, because the gate, switch and wiring
-capacitance make the injected step 1/95.7 of RAMP - VREF (``doc/design_review.rst``,
-finding 14). The residual offset at F, up to about 110 uV at the input against the 1.5 mV
-step, moves the trip point on both sides, so two samples fall below 95 V/V. At ss_cold
-ngspice stopped the nominal channel run at 204.8 us and two samples at 288.8 us and
-474.8 us, each at the first point of a clock edge (``doc/failures.rst``, entry 12).
-``make standin``, the same deck at ss_cold with the host clock 10 ps later, ran to its
-end on the netlists of commit 77dce01: 96.09 V/V at code 11, search 1.26 ms, F - VREF
-149.5 mV at the end of the search (schematic; a stand-in, not a sign-off). The power row of the specification is judged at
-tt alone.
+The nominal gain sits 1.1 % to 2.4 % below 100 V/V. Most of that is the plate loads of
+section 4.3, which add a slope error of about half their share of C2 to the gain that the
+1 mV step reads, while the search trims the point at 150 mV where they cancel. The
+samples spread by -4 % to +3 % because the residual offset at F and the comparator's
+offset move each sample's trip point; one ff_hot sample reads 93.70 V/V, below 95 V/V
+(``signoff/pending``, ``rudek:spec:gain``). ngspice stopped the untrimmed run of ss_cold
+sample 3 at 18.3 us, so that sample has no figure. The power row of the specification is
+judged at tt alone.
 
 Figures ``channel_tt.png`` and ``channel_ff_hot.png`` show F and the trim code through
 the nominal channel runs, and ``filter_tt.png`` and ``filter_ff_hot.png`` the filter
 bench's 1 mV step at code 16. ``make plots CORNER=tt`` and ``CORNER=ff_hot`` made them
 from the same whole run.
 
-4.5 CPU time
+4.5 Crossings
+~~~~~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench once, nominal, at five crossings
+that the specification's ranges allow beyond the three corners: slow and cold at
+1.32 V (ss_cold_high), slow and hot at 1.08 V (ss_hot_low), fast and hot at 1.08 V
+(ff_hot_low), and the passives against the transistors (ss_cold_bcs: ss at 1.08 V and
+-20 C with bcs passives; ff_hot_wcs: ff at 1.32 V and 85 C with wcs passives). The
+corners are defined in ``benches/crossings.toml``. These runs are outside CI. They were
+made on commit e8887ec, except ``comp_delay``, ``startup`` and the ``filter`` runs at
+ff_hot_low, ss_cold_bcs and ff_hot_wcs, which had the comparator of commit eae679c
+(schematic).
+
+======================================  =======  =======  =======  =======  =======  ======
+Figure (bench)                          ss_cold  ss_hot   ff_hot   ss_cold  ff_hot   Unit
+                                        _high    _low     _low     _bcs     _wcs
+======================================  =======  =======  =======  =======  =======  ======
+Least saturation margin (ota_dc)        22.6     -12.5    -56.8    22.8     -4.4     mV
+Least bias margin (ota_dc)              57.4     -71.0    -109.3   -2.1     32.1     mV
+Tail margin, code 31 (gate_drift)       57.4     -68.8    -111.1   1.0      134.0    mV
+OTA current at code 16 (ota_dc)         8.3      13.9     26.0     12.1     17.3     uA
+Code for 100 V/V (trim_range)           5.6      25.2     28.1     20.6     11.4
+Injector ratio error (inj_ratio)        0.125    0.099    -0.154   -0.068   0.058    %
+Dead time, least (clk_phases)           7.00     5.93     2.90     4.35     5.37     ns
+CMFB phase margin (cmfb_loop)           54.2     57.5     59.7     49.7     64.2     deg
+Input noise, 1 Hz to 5 kHz (noise)      2.35     2.79     2.32     2.16     2.58     uVrms
+Gain at code 16 (filter)                113.9    89.7     89.5     94.7     104.2    V/V
+Filter time constant (filter)           30.3     26.3     18.3     22.3     26.3     us
+Offset at F, zero input (filter)        1.78     2.38     1.76     1.53     2.01     mV
+Comparator delay (comp_delay)           0.80     0.66     0.37     0.56     0.51     us
+Decision 0.5 mV from RAMP (comp_delay)  right    right    wrong    right    wrong
+Reference start-up, 1 us ramp           9.5      7.8      5.7      7.4      6.9      us
+(startup)
+======================================  =======  =======  =======  =======  =======  ======
+
+Hot at 1.08 V the design misses rows: the constant-gm reference raises every current
+with temperature while the supply is lowest, and the OTA, the trim sources and the tail
+leave saturation. The gain at code 16 still lies within the trim range there, but these
+cases stand on ``signoff/pending`` (``crossing_hot_low_headroom``) with the passive
+crossings (``crossing_passives``) and the offset at F (``crossing_f_offset``), and the
+decision near the threshold misses at both fast and hot crossings as at ff_hot. The
+supply rejection read 134 to 157 dB at these nominal runs, which carry no mismatch.
+
+4.6 CPU time
 ~~~~~~~~~~~~
 
-The table gives the CPU time of the transient benches in the same whole run, from the
-analysis time that ngspice reports for each run. The other benches (DC, AC, noise and the
-short transients of ``clk_phases``, ``comp_delay``, ``trim_dac`` and ``startup``) do not
-report it and take seconds each.
+The table gives the CPU time of the benches in the same whole run, from the analysis time
+that ngspice reports for each run. The benches that do not report it (DC, AC, noise and
+the short transients of ``clk_phases``, ``cmfb_loop``, ``trim_dac`` and ``startup``) take
+seconds each.
 
 =============  =====  ===================  ==================
 Bench          Runs   CPU each (s)         CPU total (min)
 =============  =====  ===================  ==================
-channel        12     2363 to 2733 *       418
-untrimmed      9      379 to 448           63
-decision       3      1069 to 1188         57
-ripple         3      621 to 664           32
-filter         3      511 to 548           27
-power          3      258 to 276           13
-total                                      610
+channel        12     1764 to 1984         376.5
+untrimmed      9      25 to 474            61.2
+decision       3      1077 to 1133         55.0
+trim_range     90     13 to 40             44.7
+ripple         3      618 to 712           33.2
+filter         3      482 to 541           25.5
+power          3      231 to 341           13.9
+filter_rail    2      123 to 133           4.3
+others                                     4.1
+total                                      618.3
 =============  =====  ===================  ==================
 
-\* The three stopped ss_cold channel runs cost 247 s to 899 s.
+The stopped ss_cold sample of ``untrimmed`` cost 25 s.
 
-With the resized filter, the nominal ``signoff sim`` runs of ``filter`` took 331 s, 345 s
-and 386 s at tt, ss_cold and ff_hot, and the new ``filter_rail`` 116 s and 73 s at
-ss_cold and ff_hot.
-
-The spec check took 85 minutes on 8 cores and ``.ci/run`` 86 minutes. The plan allows
-10 CPU minutes a channel run and 200 for the whole run, so on a machine with 2 cores CI
-would take about five hours, over its 120 minutes (``signoff/pending``, ``channel_cpu``).
+The spec check took 83 minutes on 8 cores, and ``.ci/run`` about 84 minutes. A channel
+run costs 29 to 33 CPU minutes against the plan's 10, after three recorded attempts
+(``doc/failures.rst``, entry 14), and the whole run 618 CPU minutes against 200, so on a
+machine with 2 cores CI would take about five hours, over its 120 minutes
+(``signoff/pending``, ``channel_cpu``).
 
 5. Verification
 ---------------

@@ -156,13 +156,13 @@ the state of that run. Figures are from the schematic netlists.
        search logic, which is verilated for d_cosim. The benches model the supply as
        the MCU's core rail with its decoupling capacitor, and the block benches use
        Gear integration.
-     - Counts in ``doc/failures.rst``, entry 12. In the whole run of commit 77dce01
-       every block bench ran to its end at every corner, and the channel at tt and
-       ff_hot in all eight runs. At ss_cold the nominal channel run stopped at
-       204.8 us and two of three samples stopped too, so those rows stay on
-       ``signoff/pending`` (``rudek:spec:main``, a 'tool:' row). ``make standin``, the
-       same deck with the host clock 10 ps later, ran to its end at ss_cold with
-       96.09 V/V at code 11 (stand-in, schematic).
+     - Counts in ``doc/failures.rst``, entry 12. In the whole run of commit da29889
+       every channel run ran to its end at all three corners and samples (12 of 12),
+       with the gain step 220 us after DONE and reltol 3e-4; ngspice stopped one of the
+       twelve filter-deck runs, ``untrimmed`` at ss_cold sample 3, at 18.3 us. The filter
+       deck at ss_cold with the merged circuit ran to its end at 6 of 6 host clock
+       delays 1 ns apart (scratch runs, 418 to 507 CPU s). The stop stays on
+       ``signoff/pending`` (``stops``).
    * - 13
      - One channel run cost about 40 CPU minutes, too much for twelve runs in CI on two
        cores.
@@ -171,9 +171,9 @@ the state of that run. Figures are from the schematic netlists.
        tolerance, the iteration limit, abstol, vntol and the step limit left the
        iteration count within 2 %; reltol 3e-4 cut it by 16 % with the gain within
        0.01 %, so the channel uses it. The faster filter lets the run end at 1.74 ms.
-     - Channel runs at tt, ss_cold and ff_hot (``signoff sim``, nominal, schematic):
-       2025, 1995 and 1844 CPU s, against 2059 s at tt before. The CPU of the whole
-       run is in the datasheet. Listed as ``channel_cpu``.
+     - Whole run of commit da29889 (schematic): channel runs of 1764 to 1984 CPU s, the
+       whole run 618 CPU minutes, the spec check 83 minutes on 8 cores. Listed as
+       ``channel_cpu``.
    * - 14
      - The gate, switch and wiring capacitance make the injected step 1/95.7 of
        RAMP - VREF, so the search trims the gain to about 95.7 V/V.
@@ -183,11 +183,12 @@ the state of that run. Figures are from the schematic netlists.
        at ff_hot) is three units at the middle of its range. It moves with the MOS
        corner against the MIM corner, so C_node is 31 pF, where that spread moves the
        ratio by 0.15 %.
-     - ``review_injector_ratio`` (``inj_ratio``, code 16, schematic): +0.149 % at
-       ss_cold, +0.022 % at tt and -0.150 % at ff_hot against 0.3 %, and over three
-       mismatch samples +0.144 to +0.167 %, +0.016 to +0.040 % and -0.154 to
-       -0.132 %. At codes 0 and 31 it reads +0.192 and +0.115 % at ss_cold and
-       -0.100 and -0.188 % at ff_hot. The channel has not been run with it yet.
+     - ``review_injector_ratio`` (``inj_ratio``, code 16, nominal ``signoff sim`` runs
+       of commit 6db7ef1, schematic): +0.009 % at tt, +0.134 % at ss_cold and -0.163 %
+       at ff_hot against 0.3 %. Earlier runs of the same cell with the first
+       comparator gave +0.016 to +0.040 %, +0.144 to +0.167 % and -0.154 to -0.132 %
+       over three mismatch samples. The channel trims to 98.88, 98.88 and 97.62 V/V in
+       the whole run of commit da29889.
    * - 15
      - The trim range is centred on tt; at ff_hot the search ended at codes 24 to 31.
      - major
@@ -244,9 +245,9 @@ the state of that run. Figures are from the schematic netlists.
        outputs' common mode, about 82 mV above VREF, into F at every transfer, and no
        passive change inside the filter removes that charge; a common mode nearer VREF
        or a plate load under 1 % of C2 in the layout would.
-     - ``review_plate_parasitics`` (``filter``, ``f_offset_mv``): 1.57 mV at tt,
-       1.31 mV at ss_cold and 1.92 mV at ff_hot against 1.5 mV (nominal ``signoff sim``
-       runs, schematic), unmet and listed; 0.20 mV at tt without the loads.
+     - ``review_plate_parasitics`` (``filter``, ``f_offset_mv``, whole run of commit
+       da29889, schematic): 1.77 mV at tt, 1.46 mV at ss_cold and 2.13 mV at ff_hot
+       against 1.5 mV, unmet and listed; 0.20 mV at tt without the loads (scratch run).
    * - 19
      - C3 returns to VSS while VREF still rises at the first decision.
      - minor
@@ -289,13 +290,14 @@ the state of that run. Figures are from the schematic netlists.
        sources sit behind the trim cascode, so a drift of a few millivolts leaves their
        headroom unchanged. No gate reset is added.
      - ``gate_drift`` (code 31, clock held, gates floating on the injector for a full
-       search; rows ``review_gate_drift`` and ``review_gate_drift_mv``, nominal
-       ``signoff sim`` runs, schematic): the gate common mode moves -3.2 mV at tt,
-       -3.7 mV at ss_cold and +2.0 mV at ff_hot over 1.26 ms; the least margin of the
-       tail sources and cascode is 58.7, 22.9 and 117.0 mV at the end of the search
-       against 59.1, 23.6 and 117.0 mV at its start. At 1e12 Ohm the simulator's
-       capacitor shunts had drawn 120 pA from each gate, so they are now 1e15 Ohm.
-       The channel prints the same drift to DONE (``gate_drift_mv``).
+       search; rows ``review_gate_drift`` and ``review_gate_drift_mv``, whole run of
+       commit da29889, schematic): the gate common mode moves -3.2 mV at tt (a run
+       whose operating point fell back to a transient one), +0.21 mV at ss_cold and
+       +2.19 mV at ff_hot over 1.26 ms; the least margin of the tail sources and
+       cascode is 101.0, 50.2 and 89.8 mV at the end of the search, within 2.2 mV of
+       its start. The channel's own figure from CAL to DONE is 0.38, -0.06 and
+       2.58 mV. At 1e12 Ohm the simulator's capacitor shunts had drawn 120 pA from
+       each gate, so they are now 1e15 Ohm (``doc/failures.rst``, entries 15 and 17).
 
 4. Findings on the clock-block change
 -------------------------------------
@@ -318,7 +320,8 @@ was reviewed again by reading it against the requirements and the plan.
      - major
      - ``sel2`` toggles on the rising edge of fclk as ck2 ends; ``sel1`` copies it on
        the falling edge as ck1 ends.
-     - ``clk_phases`` (rows ``review_sel_after`` and ``review_sel_before``): met at every corner in the whole run of commit 77dce01, the select edge 1.18 ns
+     - ``clk_phases`` (rows ``review_sel_after`` and ``review_sel_before``): met at every
+       corner in the whole runs of commits 77dce01 and da29889, the select edge 1.18 ns
        to 1.20 ns after its phase ends and 2.00 us before it starts again
        (schematic, with the logic's own flops co-simulated).
    * - 25
@@ -328,23 +331,28 @@ was reviewed again by reading it against the requirements and the plan.
      - Both select flops are reset; the falling-edge flop copies the one that the
        reset sets, so its first clocked value is known.
      - The logic testbench (reset state of both lines, no unknown output, toggle and
-       copy at every edge): failures = 0. ``channel``: both lines come from the logic, and the search ran to DONE in 1.26 ms at tt and
-       ff_hot and in the ss_cold run that did not stop (whole run of commit 77dce01).
+       copy at every edge): failures = 0. ``channel``: both lines come from the logic, and
+       the search ran to DONE in 1.26 ms in all twelve channel runs of the whole run of
+       commit da29889.
    * - 26
      - The runs that showed the transients finishing moved the select lines in the
        middle of a phase, not within a nanosecond of the clock edges as the logic does.
      - major
      - Counts repeated with the select lines from the logic's own flops.
-     - ``doc/failures.rst``, entry 12: the select edges come from the logic's flops in the channel and in
-       ``clk_phases``, and 20 ns after the clock edges in the block benches.
+     - ``doc/failures.rst``, entry 12: the select edges come from the logic's flops in
+       the channel and in ``clk_phases``, and 20 ns after the clock edges in the block
+       benches. In the whole run of commit da29889 12 of 12 channel runs and 11 of 12
+       filter-deck runs ran to their end; the filter deck at ss_cold ran to its end at
+       6 of 6 host clock delays 1 ns apart (scratch runs of the same netlists).
    * - 27
      - A VSS bounce when the transfer switches open shifts F, because C3 returns F to
        VSS while VREF is referred to the host's ground.
      - major
      - C3 to VREF (finding 19); the filter deck on a 1 Ohm rail (``filter_rail``).
        Open: the decision bench on the 1 Ohm rail.
-     - ``review_rail_bounce`` (``filter_rail``): 1.31 mV at ss_cold and 1.94 mV at
-       ff_hot, with VSS bouncing 0.30 mV and 0.79 mV peak to peak; unmet by the plate
-       loads of finding 18 and listed. The 1 Ohm rail moves F - VREF by +13 uV at
-       ff_hot, against -55 uV with C3 on VSS (scratch runs of the same deck); with C3 on
-       VSS the ss_cold run stopped at 10.3 us at two clock delays.
+     - ``review_rail_bounce`` (``filter_rail``, whole run of commit da29889): 1.46 mV at
+       ss_cold and 2.15 mV at ff_hot, with VSS bouncing 0.30 mV and 0.79 mV peak to
+       peak, within 15 uV of the core rail's figures; unmet by the plate loads of
+       finding 18 and listed. In scratch runs of the same deck the 1 Ohm rail moved
+       F - VREF by +13 uV at ff_hot, against -55 uV with C3 on VSS, and with C3 on VSS
+       the ss_cold run stopped at 10.3 us at two clock delays.

@@ -172,3 +172,31 @@ with zero input, over its 1.5 mV limit: those loads carry the outputs' common mo
 above VREF, into F at every transfer. The layout must hold that load under 1 % of C2.
 The old step-response script took a sampled derivative of F, which moves in steps, and
 read the corner and the 1 kHz response high; it now integrates each linear piece.
+
+17. Operating points that fell back to a transient one
+------------------------------------------------------
+In the whole run of commit da29889 the operating point failed in seven runs (gmin and
+source stepping both failed, with rhigh voltage warnings) and ngspice fell back to a
+transient one. That ramps the sources and leaves VREF, behind its 100 nF, low at the
+start, so the injector bench read VREF at 0.21 V and quit. The same decks converge with
+the capacitor shunts at 1e12 Ohm, which entry 15 had raised to 1e15 Ohm. The injector
+bench now runs at 1e12 Ohm, where its ratio does not see the shunts: +0.009 %, +0.134 %
+and -0.163 % at tt, ss_cold and ff_hot. The other runs stay open on the pending list.
+
+18. Comparator kicked F at its trip
+-----------------------------------
+The first comparator's mirror starved when RAMP passed F, its F-side device fell into
+deep triode, and F moved 78 to 93 mV. F now drives the diode-loaded side of a 64/2 um
+pair, so that device always carries at least half the tail current: F moves 0.21 to
+0.51 mV. The conversion error is still 82 to 242 uV at the input against 5 uV, mostly F
+moving at each enable edge, and the offset 2.2 mV as three sigma against 1 mV; both are
+open.
+
+19. Bias devices out of saturation hot at the lowest supply
+-----------------------------------------------------------
+``make crossings`` ran the block benches at 85 C and 1.08 V, which the three corners do
+not cover. The constant-gm reference raises every current with temperature, and with the
+supply at its lowest the OTA sinks and cascodes, the trim sources and the tail leave
+saturation by up to 57 mV, 109 mV and 111 mV at ff. The three corners pass. The fix
+needs a reference current that rises less with temperature or more headroom in the bias
+stacks; it is open.

@@ -24,50 +24,53 @@ five-bit successive-approximation search trims the OTA tail current until an inj
 ## Results
 
 The table gives the main figures of the whole run `signoff run signoff/rudek.toml` of
-commit 77dce01 in a clean clone, which ended in SIGNOFF OPEN. Every figure is from the
-schematic netlists (xschem leaves, estimated wire loads); no block is drawn yet. Where a
-row takes three mismatch samples, the range over them is given.
+commit da29889 in a clean clone (`.ci/run`, empty HOME). Every figure is from the
+schematic netlists (xschem leaves, estimated wire and plate loads); no block is drawn
+yet. Where a row takes mismatch samples, the range over them is given. That run ended in
+SIGNOFF FAIL on one item: the injector bench's operating point failed at tt. The bench
+now runs with 1e12 Ohm capacitor shunts, and its row comes from `signoff sim` runs of
+commit 6db7ef1; with it, every item that fails in that run is on `signoff/pending`.
 
 | Figure (bench) | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Trimmed gain, nominal (channel) | 95 to 105 V/V | 95.97 | stopped; stand-in 96.09 | 96.06 | met at tt and ff_hot |
-| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 94.33 to 99.44 | 97.49, two runs stopped | 94.25 to 98.41 | unmet |
-| Selected code, nominal (channel) | reported | 12 | stopped | 24 | |
-| Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms (sample 1) | 1.26 ms | recorded |
-| Gain at code 16, no search, 3 samples (untrimmed) | reported | 98.6 to 106.5 | 101.7 to 116.9 | 89.8 to 94.0 | reported |
-| One search decision (decision) | at most 250 us | 199.5 | 215.7 | 185.8 | met |
-| Power while recording and converting (power) | at most 35 uW at tt | 20.4 | | | met |
-| Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.42 | 2.56 | 2.31 | met |
-| White floor near 250 kHz (noise, estimate) | design target 40 nV/rtHz | 34.2 | 36.2 | 32.6 | met |
-| Supply rejection at 1 kHz, worst of 3 samples (psr) | at least 50 dB | 63.0 | 58.8 | 67.0 | met |
-| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 2.84 | 2.36 | 2.30 | met |
-| Filter corner (filter) | reported | 4.74 kHz | 4.02 kHz | 5.27 kHz | reported |
-| Filter time constant (filter) | at most 34.9 us | 42.3 | 50.3 | 38.3 | unmet |
-| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | -58.8 to 48.3 | | | unmet |
-| CMFB phase margin (cmfb_loop) | at least 45 deg | 58.8 | 50.5 | 59.9 | met |
-| Reference start-up after a 1 us ramp (startup) | at most 100 us | 7.5 us | 10.6 us | 5.3 us | met |
-| OTA current with CMFB (ota_dc) | 14 uA at tt | 13.6 uA | | | met |
-| Least OTA saturation margin (ota_dc) | at least 0 mV | 18.6 mV | 21.1 mV | 23.7 mV | met |
-| Trim DNL at the 15-to-16 carry, 3 samples (trim_dac) | within 0.25 LSB | -0.037 to 0.045 | | | met |
-| Comparator delay at 5 mV overdrive (comp_delay) | at most 1 us | 0.69 us | 0.96 us | 0.48 us | met |
+| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.88 | 98.88 | 97.62 | met |
+| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 95.31 to 102.02 | 96.29 to 101.84 | 93.70 to 100.60 | unmet |
+| Selected code, nominal (channel) | reported | 13 | 11 | 20 | |
+| Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms | 1.26 ms | recorded |
+| Gain at code 16, no search, 3 samples (untrimmed) | reported | 100.9 to 101.6 | 100.8 to 107.2 (2 samples) | 92.9 to 94.6 | reported |
+| One search decision (decision) | at most 250 us | 205.7 (f) | 127.3 | 75.6 | met |
+| Power while recording and converting (power) | at most 35 uW at tt | 21.9 | | | met |
+| Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.36 | 2.48 | 2.26 | met |
+| Supply rejection at 1 kHz, worst of 3 samples (psr) | at least 50 dB | 71.3 | 68.9 | 75.0 | met |
+| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 3.28 | 3.00 | 3.44 | met |
+| Filter time constant (filter) | at most 34.9 us | 22.3 | 30.3 | 18.3 | met |
+| Filter corner (filter) | reported | 8.21 kHz | 6.05 kHz | 10.77 kHz | reported |
+| Offset at F, zero input (filter) | within 1.5 mV | 1.77 | 1.46 | 2.13 | unmet |
+| Injector step against RAMP - VREF (inj_ratio, 6db7ef1) | 1/100 within 0.3 % | +0.009 % | +0.134 % | -0.163 % | met |
+| Code for 100 V/V, 30 samples (trim_range) | codes 2 to 29 | 11.2 to 17.5 | 8.0 to 14.3 | 20.3 to 28.1 | met |
+| Comparator offset, 3 sigma of 30 samples (comp_offset) | at most 1 mV | -2.20 to +2.01 mV | | | unmet |
+| Conversion error at the input (power) | within 5 uV | 242 (f) | 82 | 89 | unmet |
+| CMFB phase margin (cmfb_loop) | at least 45 deg | 59.0 | 50.8 | 60.4 | met |
+| Reference start-up after a 1 us ramp (startup) | at most 100 us | 7.3 us | 10.2 us | 5.4 us | met |
+| Least OTA saturation margin, codes 0 to 31 (ota_dc) | at least 0 mV | 16.8 mV | 20.2 mV | 1.8 mV | met |
+| Comparator delay at 5 mV overdrive (comp_delay) | at most 1 us | 0.58 us | 0.78 us | 0.38 us | met |
 | Clock dead time (clk_phases) | 2 ns to 10 ns | 4.71 to 4.93 ns | 7.86 to 8.18 ns | 2.82 to 2.90 ns | met |
-| Select edge after its phase ends (clk_phases) | at least 0 ns | 1.20 ns | 1.18 ns | 1.20 ns | met |
 
-The search trims the gain to about 96 V/V rather than 100 V/V, because the gate, switch
-and wiring capacitance make the injected step 1/95.7 of RAMP - VREF, and the residual
-offset at F spreads the samples on both sides of that. At ss_cold ngspice stops the
-channel transient with "timestep too small" at the first point of a clock edge, 204.8 us
-into the nominal run, and two of the three samples stop as well. The stop moved with a
-10 ps shift of the host clock, and not with the truncation tolerance, the kit's
-gate-current model or the co-simulator (`doc/failures.rst`). `make standin` runs the same
-deck at ss_cold with the host clock 10 ps later; its figure above is a stand-in from
-`make standin` on the netlists of commit 77dce01 (schematic, code 11), not a sign-off.
+(f) In these runs the operating point failed and ngspice fell back to a transient one,
+which starts VREF low, so the figure is suspect (`signoff/pending`, `op_fallback`).
 
-The whole run's transients cost about 610 CPU minutes (channel 418, untrimmed 63,
-decision 57, ripple 32, filter 27, power 13, from the analysis times that ngspice
-reports); the spec check took 85 minutes and `.ci/run` 86 minutes on 8 cores. A channel
-run costs 39 to 46 CPU minutes, against 10 in the plan, so CI would not finish in its 120
-minutes on a machine with 2 cores.
+Every channel run of that whole run ran to its end, at all three corners and samples;
+ngspice stopped one untrimmed run at ss_cold (`doc/failures.rst`). The nominal gain sits
+1 % to 2.4 % below 100 V/V, mostly from the estimated plate loads on the flying
+capacitors, and the samples spread by -4 % to +3 % with the residual offset at F and
+the comparator's offset. Outside CI, `make crossings` found that hot at 1.08 V the bias
+devices leave saturation (datasheet, section 4.5).
+
+The whole run's benches cost 618 CPU minutes (channel 377, untrimmed 61, decision 55,
+trim_range 45, ripple 33, filter 26, power 14, the rest 8, from the analysis times that
+ngspice reports); the spec check took 83 minutes on 8 cores. A channel run costs 29 to 33
+CPU minutes, against 10 in the plan, so CI would not finish in its 120 minutes on a
+machine with 2 cores.
 
 Rows that are not met, and every part of the specification not built yet, are listed
 in `signoff/pending`.
@@ -76,7 +79,7 @@ in `signoff/pending`.
 
 The figure shows F and the trim code through the whole-channel run at tt: the start-up
 wait, five decisions, DONE, recording at zero input and the 1 mV step. It was made by
-`make plots CORNER=tt` from the whole run of commit 77dce01.
+`make plots CORNER=tt` from the whole run of commit da29889.
 
 ## Use
 
