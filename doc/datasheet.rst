@@ -293,33 +293,34 @@ supply rejection read 134 to 157 dB at these nominal runs, which carry no mismat
 4.6 CPU time
 ~~~~~~~~~~~~
 
-The table gives the CPU time of the benches in the same whole run, from the analysis time
-that ngspice reports for each run. The benches that do not report it (DC, AC, noise and
-the short transients of ``clk_phases``, ``cmfb_loop``, ``trim_dac`` and ``startup``) take
-seconds each.
+``.ci/run`` on a clean clone of commit 141d2e1, which differs from da29889 only in the
+injector bench and the documents, reproduced every figure above, passed the injector
+rows and ended in SIGNOFF OPEN (25 of 40 spec items) in 61 minutes on 8 cores. The
+table gives the CPU time of its benches, from the analysis time that ngspice reports for
+each run. The benches that do not report it (DC, AC, noise and the short transients of
+``clk_phases``, ``cmfb_loop``, ``trim_dac`` and ``startup``) take seconds each.
 
 =============  =====  ===================  ==================
 Bench          Runs   CPU each (s)         CPU total (min)
 =============  =====  ===================  ==================
-channel        12     1764 to 1984         376.5
-untrimmed      9      25 to 474            61.2
-decision       3      1077 to 1133         55.0
-trim_range     90     13 to 40             44.7
-ripple         3      618 to 712           33.2
-filter         3      482 to 541           25.5
-power          3      231 to 341           13.9
-filter_rail    2      123 to 133           4.3
-others                                     4.1
-total                                      618.3
+channel        12     1155 to 1665         295.0
+untrimmed      9      21 to 373            46.0
+decision       3      527 to 560           27.2
+trim_range     90     10 to 20             25.0
+ripple         3      321 to 368           17.1
+filter         3      233 to 262           12.4
+power          3      139 to 341           12.3
+others                                     4.6
+total                                      439.5
 =============  =====  ===================  ==================
 
-The stopped ss_cold sample of ``untrimmed`` cost 25 s.
-
-The spec check took 83 minutes on 8 cores, and ``.ci/run`` about 84 minutes. A channel
-run costs 29 to 33 CPU minutes against the plan's 10, after three recorded attempts
-(``doc/failures.rst``, entry 14), and the whole run 618 CPU minutes against 200, so on a
-machine with 2 cores CI would take about five hours, over its 120 minutes
-(``signoff/pending``, ``channel_cpu``).
+The stopped ss_cold sample of ``untrimmed`` cost 21 s. The run of commit da29889 shared
+the machine with other simulations and cost 618 CPU minutes for the same runs (channel
+1764 to 1984 s each) in 84 minutes, so these times move by a third with the load on the
+machine. A channel run costs 19 to 28 CPU minutes on an unloaded machine against the
+plan's 10, after three recorded attempts (``doc/failures.rst``, entry 14), and the whole
+run 440 CPU minutes against 200, so on a machine with 2 cores CI would take about four
+hours, over its 120 minutes (``signoff/pending``, ``channel_cpu``).
 
 5. Verification
 ---------------

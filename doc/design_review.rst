@@ -171,9 +171,9 @@ the state of that run. Figures are from the schematic netlists.
        tolerance, the iteration limit, abstol, vntol and the step limit left the
        iteration count within 2 %; reltol 3e-4 cut it by 16 % with the gain within
        0.01 %, so the channel uses it. The faster filter lets the run end at 1.74 ms.
-     - Whole run of commit da29889 (schematic): channel runs of 1764 to 1984 CPU s, the
-       whole run 618 CPU minutes, the spec check 83 minutes on 8 cores. Listed as
-       ``channel_cpu``.
+     - Clean-clone run of commit 141d2e1 (schematic): channel runs of 1155 to 1665 CPU
+       s, the whole run 440 CPU minutes, ``.ci/run`` 61 minutes on 8 cores (618 CPU
+       minutes for the run of da29889 on a loaded machine). Listed as ``channel_cpu``.
    * - 14
      - The gate, switch and wiring capacitance make the injected step 1/95.7 of
        RAMP - VREF, so the search trims the gain to about 95.7 V/V.

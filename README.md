@@ -66,9 +66,11 @@ capacitors, and the samples spread by -4 % to +3 % with the residual offset at F
 the comparator's offset. Outside CI, `make crossings` found that hot at 1.08 V the bias
 devices leave saturation (datasheet, section 4.5).
 
-The whole run's benches cost 618 CPU minutes (channel 377, untrimmed 61, decision 55,
-trim_range 45, ripple 33, filter 26, power 14, the rest 8, from the analysis times that
-ngspice reports); the spec check took 83 minutes on 8 cores. A channel run costs 29 to 33
+`.ci/run` on a clean clone of commit 141d2e1, which differs from da29889 only in the
+injector bench and the documents, reproduced every figure above, passed the injector rows
+and ended in SIGNOFF OPEN in 61 minutes on 8 cores. Its benches cost 440 CPU minutes
+(channel 295, untrimmed 46, decision 27, trim_range 25, ripple 17, filter 12, power 12,
+the rest 5, from the analysis times that ngspice reports). A channel run costs 19 to 28
 CPU minutes, against 10 in the plan, so CI would not finish in its 120 minutes on a
 machine with 2 cores.
 
