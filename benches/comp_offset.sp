@@ -4,6 +4,7 @@
 .include benches/lib/drive.spice
 
 .param vf=0.45
+.csparam vf={vf}
 
 * supplies
 vsupply supply 0 {vdd}
@@ -33,8 +34,8 @@ cout out 0 10f
 .control
 option method=gear reltol=1e-4
 save out ramp f
-let rampstart = 0.45 - 4m
-let rampstop = 0.45 + 4m
+let rampstart = vf - 4m
+let rampstop = vf + 4m
 dc vramp $&rampstart $&rampstop 10u
 
 * static trip point; F is read there too, as the pair's gate current moves it
