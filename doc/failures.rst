@@ -208,7 +208,8 @@ wire load on each divider node (208 fF at ss_cold to 256 fF at ff_hot) made the 
 the gates 1/95.7 of RAMP - VREF. That load follows the MOS corner while the MIM units
 follow the capacitor corner, so only a large node keeps the ratio within 0.3 %: each
 side is now 4 + 393 identical 78.9 fF units, 31 pF, with the load counted as three
-units. The ratio error reads +0.009, +0.134 and -0.163 % at tt, ss_cold and ff_hot.
+units. The ratio error reads +0.009, +0.134 and -0.163 % at tt, ss_cold and ff_hot
+(``inj_ratio``, clean-clone run of commit 141d2e1, schematic).
 
 21. Trim range ran out at ff_hot
 --------------------------------
@@ -216,4 +217,5 @@ At ff_hot the gain at code 16 was 92.4 V/V and the search ended at codes 24 to 3
 reference doubles every current there, so the pair's gm/Id falls and the cascodes'
 output resistance falls faster than R. The DAC unit and base were re-sized so that the
 tail runs from 0.69 to 1.29 of its code-16 value: the code for 100 V/V now lies at 8.0 to
-28.1 over 30 samples at each corner.
+28.1 over 30 samples at each corner (``trim_range``, clean-clone run of commit 141d2e1,
+schematic).
