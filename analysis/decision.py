@@ -2,12 +2,13 @@
 # decision.py    One search decision from the decision bench
 # ============================================================================
 from .step import first_crossing, settling_time
-from .waveform import run_post
+from .waveform import run_post, window_mean
 
 # code steps of the bench: (time, end of its window, F rising)
 STEPS = ((300e-6, 600e-6, True), (600e-6, 900e-6, False))
 BAND = 0.6e-3
 THRESHOLD = 0.6
+CYCLE = 8e-6
 
 
 def decision_time(wave, start, end, rising, band=BAND, threshold=THRESHOLD):
@@ -18,12 +19,20 @@ def decision_time(wave, start, end, rising, band=BAND, threshold=THRESHOLD):
     return max(settle, trip), settle, trip
 
 
+def settled_level(wave, end, cycle=CYCLE):
+    """F - VREF over the last filter cycle before end, the level that the settling
+    time is measured against."""
+    time = wave["time"]
+    return window_mean(time, wave["v(xdut.f)"] - wave["v(vref)"], end - cycle, end)
+
+
 def figures(wave):
     results = [decision_time(wave, *step) for step in STEPS]
     return {
         "t_decision_us": max(r[0] for r in results) * 1e6,
         "t_settle_us": max(r[1] for r in results) * 1e6,
         "t_trip_us": max(r[2] for r in results) * 1e6,
+        "f_settled_mv": [settled_level(wave, end) * 1e3 for _, end, _ in STEPS],
     }
 
 

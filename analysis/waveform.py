@@ -51,11 +51,13 @@ def window_mean(time, value, start, stop):
 
 def run_post(name, filename, figures):
     """Print the figures that figures(wave) computes from the bench's table, as
-    'name = value' lines; exit non-zero on a missing or unreadable table."""
+    'name = value' lines, one line for each value of a list; exit non-zero on a
+    missing or unreadable table."""
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), filename)
     try:
         results = figures(read_table(path))
     except (WaveformError, KeyError) as error:
         sys.exit(f"{name}: {error}")
     for key, value in results.items():
-        print(f"{key} = {value:.6g}")
+        for each in np.atleast_1d(value):
+            print(f"{key} = {each:.6g}")

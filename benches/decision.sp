@@ -36,11 +36,11 @@ cout out vss 10f
 
 .option method=gear reltol=1e-4
 .control
-save v(xdut.f) v(out)
+save v(xdut.f) v(vref) v(out)
 tran 20n 900u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata decision.dat v(xdut.f) v(out)
+wrdata decision.dat v(xdut.f) v(vref) v(out)
 
 * run time of the analyses, for the datasheet
 rusage all

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from analysis.decision import decision_time
+from analysis.decision import decision_time, figures as decision_figures
 from analysis.step import first_crossing, settling_time, step_figures
 from analysis.waveform import WaveformError, read_table, window_mean
 
@@ -185,6 +185,50 @@ def test_decision_trip_edge_matters():
     settle, trip = decision_time(wave, 300e-6, 600e-6, True)[1:]
     assert trip == pytest.approx(20e-6 * np.log(2), rel=0.01)
     assert trip < settle
+
+
+def with_reference(wave):
+    """VREF rising 5 mV over the record, so that F alone reads wrong."""
+    wave["v(vref)"] = 0.3 + 5e-3 * wave["time"] / 900e-6
+    return wave
+
+
+def expected_levels_mv():
+    up = 180 - 5 * 596 / 900
+    down = 120 + 60 * np.exp(-10) - 5 * 896 / 900
+    return up, down
+
+
+def test_settled_level_at_the_end_of_each_window():
+    levels = decision_figures(with_reference(decision_wave(20e-6, 30e-6)))["f_settled_mv"]
+    assert levels == pytest.approx(expected_levels_mv(), abs=1e-3)
+
+
+def test_decision_post_prints_each_window_in_order(tmp_path):
+    write_table(tmp_path / "decision.dat", with_reference(decision_wave(20e-6, 30e-6)))
+    run = subprocess.run([sys.executable, "-m", "analysis.decision"], cwd=ROOT, capture_output=True,
+                         text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 0
+    printed = [line.split(" = ") for line in run.stdout.splitlines()]
+    levels = [float(value) for key, value in printed if key == "f_settled_mv"]
+    assert levels == pytest.approx(expected_levels_mv(), abs=1e-3)
+    assert [key for key, _ in printed].count("t_decision_us") == 1
+
+
+def test_decision_post_needs_the_reference(tmp_path):
+    wave = decision_wave(20e-6, 30e-6)
+    write_table(tmp_path / "decision.dat", wave)
+    run = subprocess.run([sys.executable, "-m", "analysis.decision"], cwd=ROOT, capture_output=True,
+                         text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode != 0
+    assert "=" not in run.stdout
+
+
+def test_settled_level_needs_the_whole_window():
+    wave = with_reference(decision_wave(20e-6, 30e-6))
+    short = {name: column[wave["time"] < 895e-6] for name, column in wave.items()}
+    with pytest.raises(WaveformError):
+        decision_figures(short)
 
 
 # command-line runs fail on bad input

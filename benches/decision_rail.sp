@@ -1,0 +1,48 @@
+* ============================================================================
+* decision_rail.sp    One search decision on a 1 Ohm rail
+* ============================================================================
+.include spice/rudek.spice
+.include benches/lib/drive.spice
+
+* supplies, 1 Ohm in each lead
+vsupply  supply  0      {vdd}
+xrail    supply  vdd    vss     host_rail rlead=1
+
+xbath    vref    elp    eln     host_bath
+
+* calibration from 5 us, RAMP at VREF + 150 mV
+vramp    rampsrc vref   0.15
+rramp    rampsrc ramp   1k
+xclock   vdd vss clk sel1 sel2  host_clock
+vcal     calsrc  0      pwl(0 0 5u 0 5.005u {vdd})
+xdcal    calsrc  cal    vdd vss  drive
+
+* full-range trim steps: code 0, 31 at 300 us, 0 again at 600 us
+vcode    codesrc 0      pwl(0 0 300u 0 300.005u {vdd} 600u {vdd} 600.005u 0)
+xd0      codesrc t0     vdd vss  drive
+xd1      codesrc t1     vdd vss  drive
+xd2      codesrc t2     vdd vss  drive
+xd3      codesrc t3     vdd vss  drive
+xd4      codesrc t4     vdd vss  drive
+vlow     low     0      0
+xdh      low     half   vdd vss  drive
+xde      low     en     vdd vss  drive
+
+xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
+cout out vss 10f
+
+* F starts at VREF, so the filter needs no long settling
+.ic v(xdut.f)=0.3
+
+.option method=gear reltol=1e-4
+.control
+save v(xdut.f) v(vref) v(out)
+tran 20n 900u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata decision.dat v(xdut.f) v(vref) v(out)
+
+* run time of the analyses, for the datasheet
+rusage all
+.endc
+.end
