@@ -11,8 +11,14 @@ xrail    supply  vdd    vss     host_rail
 vreset   rstsrc  0      pwl(0 0 1u 0 1.005u {vdd})
 rreset   rstsrc  rst_n  1k
 
-* VREF comes up with the supply through 1 kOhm and 100 nF; 1 mV step at 1.48 ms
-xbath    vref    elp    eln     host_bath vin=1m tstep=1.48m tramp=1u
+* input step and end of the run, for the sources and the gain windows
+.param    step_time=1.48m
+.param    stop_time=1.74m
+.csparam  step_time={step_time}
+.csparam  stop_time={stop_time}
+
+* VREF comes up with the supply through 1 kOhm and 100 nF; 1 mV step at step_time
+xbath    vref    elp    eln     host_bath vin=1m tstep={step_time} tramp=1u
 
 * RAMP at VREF + 150 mV for the search, EN low
 vramp    rampsrc vref   0.15
@@ -38,18 +44,29 @@ ct4   trim4 vss  10f
 .option method=trap reltol=3e-4 trtol=7
 .control
 save v(xdut.xcore.f) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 20n 1.74m 0 100n
+tran 20n $&stop_time 0 100n
 
 * search
 meas tran tdone when v(done)=0.6 rise=1
 let search_ms = (tdone - 1u) * 1e3
+let codetime = stop_time - 10u
 let code = 0
 let weight = 1
 foreach bit trim0 trim1 trim2 trim3 trim4
-  meas tran level find v($bit) at=1.73m
+  meas tran level find v($bit) at=$&codetime
   let code = code + weight * (level gt 0.6)
   let weight = 2 * weight
 end
+
+* F's lag at the first decision: its last cycle, which the comparator averages, less its last 8
+meas tran tfirst when v(trim3)=0.6 rise=1
+let sampled = tfirst - 8u
+let lastcycle = sampled - 4u
+let lastwindow = sampled - 32u
+let fref = v(xdut.xcore.f) - v(vref)
+meas tran ffirst   avg fref from=$&lastcycle  to=$&sampled
+meas tran fsettled avg fref from=$&lastwindow to=$&sampled
+let f_lag_mv = (ffirst - fsettled) * 1e3
 
 * F at the end of the last decision window
 let window = tdone - 24u
@@ -68,12 +85,14 @@ let gate_drift_mv = (cmend - cmstart) * 1e3
 
 * low-frequency gain: five filter cycles before the step and at the end; F falls
 * 150 mV when CAL ends, so the step waits 7 filter time constants of ss_cold after DONE
-if tdone gt 1.28m
+if tdone gt step_time - 200u
   echo "search ended too late for the gain windows"
   quit 1
 end
-meas tran fbefore avg v(xdut.xcore.f) from=1.44m to=1.48m
-meas tran fafter  avg v(xdut.xcore.f) from=1.70m to=1.74m
+let before = step_time - 40u
+let after  = stop_time - 40u
+meas tran fbefore avg v(xdut.xcore.f) from=$&before to=$&step_time
+meas tran fafter  avg v(xdut.xcore.f) from=$&after  to=$&stop_time
 let gain = (fafter - fbefore) / 1m
 
 set wr_singlescale
@@ -86,6 +105,7 @@ echo "code = $&code"
 echo "f_ripple_mv = $&f_ripple_mv"
 echo "f_cal_mv = $&f_cal_mv"
 echo "gate_drift_mv = $&gate_drift_mv"
+echo "f_lag_mv = $&f_lag_mv"
 
 * run time of the analyses, for the datasheet
 rusage all
