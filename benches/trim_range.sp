@@ -24,13 +24,13 @@ xdck2    0       ck2     vdd vss  drive
 xdci1    high    ci1     vdd vss  drive
 xdci2    0       ci2     vdd vss  drive
 
-* code to bit levels, through kit buffers as the logic drives them
-vcode    code    0       16
-bb0      b0      0       v = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
-bb1      b1      0       v = {vdd} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
-bb2      b2      0       v = {vdd} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
-bb3      b3      0       v = {vdd} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
-bb4      b4      0       v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+* code 16, bit levels through kit buffers as the logic drives them
+.csparam logic_high={vdd}
+vb0      b0      0       0
+vb1      b1      0       0
+vb2      b2      0       0
+vb3      b3      0       0
+vb4      b4      0       {vdd}
 vbh      bh      0       0
 xd0      b0      t0      vdd vss  drive
 xd1      b1      t1      vdd vss  drive
@@ -82,17 +82,36 @@ let fold_share  = $gain_ac / ($gm_pair * z_diff / 2)
 set rout_share  = "$&rout_share"
 set fold_share  = "$&fold_share"
 
-* gain at every code from the 1.5 mV calibration step both ways
-alter velp dc = 0.75m
-alter veln dc = -0.75m
-dc vcode 0 31 1
-let vout = v(outp) - v(outn)
-let vin  = v(gp) - v(gn)
-set plotplus = $curplot
-alter velp dc = -0.75m
-alter veln dc = 0.75m
-dc vcode 0 31 1
-let gain = ({$plotplus}.vout - v(outp) + v(outn)) / ({$plotplus}.vin - v(gp) + v(gn))
+* Gain at every code from the 1.5 mV calibration step both ways, each code its own
+* operating point. A sweep of one decoded code voltage carries the solution across every
+* carry, and ngspice's source stepping stalls where the scaled code crosses a decoder
+* step; bit sources at supply levels scale with the supplies instead.
+setplot const
+let gain = vector(32)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let level0 = logic_high * ($k - 2 * floor($k / 2))
+  let level1 = logic_high * (floor($k / 2)  - 2 * floor($k / 4))
+  let level2 = logic_high * (floor($k / 4)  - 2 * floor($k / 8))
+  let level3 = logic_high * (floor($k / 8)  - 2 * floor($k / 16))
+  let level4 = logic_high * (floor($k / 16) - 2 * floor($k / 32))
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  alter vb3 dc = $&level3
+  alter vb4 dc = $&level4
+  alter velp dc = 0.75m
+  alter veln dc = -0.75m
+  op
+  let vout = v(outp) - v(outn)
+  let vin  = v(gp) - v(gn)
+  set plotplus = $curplot
+  alter velp dc = -0.75m
+  alter veln dc = 0.75m
+  op
+  let gain[$k] = ({$plotplus}.vout - v(outp) + v(outn)) / ({$plotplus}.vin - v(gp) + v(gn))
+  destroy $curplot
+  destroy $plotplus
+end
 
 * Fractional code at 100 V/V, first crossing, extrapolated past either end. The channel
 * reads 1.3% below the held OTA (filter bench at code 16, tt), from chopping and the
