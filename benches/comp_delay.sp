@@ -13,13 +13,7 @@ rsupcomp supcomp vddcomp 2
 vground vss 0 0
 
 * bias from the trim at code 16
-xbit4 t4 vdd vdd vss sg13g2_buf_1
-xtrim vdd vss vss vss vss vss t4 vss itail iota icomp rudek_trim
-xpairp vss vref itail vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
-xpairn vss vref itail vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
-vref refsrc 0 0.3
-rref refsrc vref 1k
-xiota iota iota vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
+xbias vdd vss itail itail icomp trim_bias
 vicomp icomp icompin 0
 
 * F at the calibration level behind the filter's own impedance

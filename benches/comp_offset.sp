@@ -12,13 +12,7 @@ rsupply supply vdd 2
 vground vss 0 0
 
 * bias from the trim at code 16
-xbit4 t4 vdd vdd vss sg13g2_buf_1
-xtrim vdd vss vss vss vss vss t4 vss itail iota icomp rudek_trim
-xpairp vss vref itail vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
-xpairn vss vref itail vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
-vref refsrc 0 0.3
-rref refsrc vref 1k
-xiota iota iota vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
+xbias vdd vss itail itail icomp trim_bias
 
 * F at the calibration level behind the filter's own impedance
 xfilter f vss filter_output vf={vf}
@@ -32,7 +26,9 @@ xcomp vdd vss f ramp en icomp out rudek_comp
 cout out 0 10f
 
 .control
-option method=gear reltol=1e-4
+* Some samples need far more than 50 Newton steps at the trip point, where the
+* comparator's gain of about 1e5 meets F's 28 MOhm return: raise the DC limit.
+option method=gear reltol=1e-4 itl2=5000
 save out ramp f
 let rampstart = vf - 4m
 let rampstop = vf + 4m

@@ -10,20 +10,12 @@ vsupply supply 0 pwl(0 0 {t_ramp} {vdd})
 rsupply supply vdd 2
 vground vss 0 0
 
-* code 16 and EN from kit buffers on the ramping supply
-xbit4 t4 vdd vdd vss sg13g2_buf_1
+* EN from a kit buffer on the ramping supply
 xenable en vdd vdd vss sg13g2_buf_1
 
-* reference and tail DAC
-xtrim vdd vss vss vss vss vss t4 vss itail iota icomp rudek_trim
-
-* input pair stand-in at VREF, OTA bias diode
-vref refsrc 0 0.3
-rref refsrc vref 1k
+* reference and tail DAC at code 16, the tail measured into the pair stand-in
+xbias vdd vss itail tailsrc icomp trim_bias
 vtail itail tailsrc 0
-xpairp vss vref tailsrc vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
-xpairn vss vref tailsrc vdd sg13_lv_pmos w=40u l=1u ng=4 m=1
-xiota iota iota vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 
 * comparator at the calibration level, F behind the filter's own impedance
 xfilter f vss filter_output vf=0.45

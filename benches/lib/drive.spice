@@ -83,6 +83,20 @@ xlogic  vdd vss fclk rst_n sel1 sel2  rudek_select
 .ends host_logic_select
 
 * ----------------------------------------------------------------------------
+* Trim bias for block benches: code 16, OTA pair stand-in, iota diode
+* ----------------------------------------------------------------------------
+* The pair's sources have a port of their own, so that a bench can measure the tail.
+.subckt trim_bias vdd vss itail pairtail icomp
+xbit4   t4      vdd       vdd  vss  sg13g2_buf_1
+xtrim   vdd vss vss vss vss vss t4 vss itail iota icomp  rudek_trim
+vref    refsrc  0         0.3
+rref    refsrc  vref      1k
+xpairp  vss     vref      pairtail  vdd  sg13_lv_pmos  w=40u  l=1u  ng=4  m=1
+xpairn  vss     vref      pairtail  vdd  sg13_lv_pmos  w=40u  l=1u  ng=4  m=1
+xiota   iota    iota      vss       vss  sg13_lv_nmos  w=2u   l=4u  ng=1  m=1
+.ends trim_bias
+
+* ----------------------------------------------------------------------------
 * Filter output F for block benches: C3 and its return, tau near 40 us
 * ----------------------------------------------------------------------------
 * The return stands for the flying C2 at 250 kHz in series with the OTA's 2.5 MOhm
