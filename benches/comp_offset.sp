@@ -26,9 +26,10 @@ xcomp vdd vss f ramp en icomp out rudek_comp
 cout out 0 10f
 
 .control
-* Some samples need far more than 50 Newton steps at the trip point, where the
-* comparator's gain of about 1e5 meets F's 28 MOhm return: raise the DC limit.
-option method=gear reltol=1e-4 itl2=5000
+* A trip point can take far more than 50 Newton steps, where the comparator's gain of
+* about 1e5 meets F's 28 MOhm return. The sweep's first point also runs to this limit
+* before gmin stepping, so it is raised to 500 and no further.
+option method=gear reltol=1e-4 itl2=500
 save out ramp f
 let rampstart = vf - 4m
 let rampstop = vf + 4m
