@@ -4,7 +4,7 @@
 from .step import step_figures
 from .waveform import run_post
 
-STEP = 100e-6
+STEP = 200e-6
 INPUT = 1e-3
 CYCLE = 8e-6
 

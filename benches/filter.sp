@@ -8,25 +8,28 @@
 vsupply  supply  0      {vdd}
 xrail    supply  vdd    vss     host_rail
 
-* bath reference, 1 mV differential step at 100 us
-xbath    vref    elp    eln     host_bath vin=1m tstep=100u
+* bath reference, 1 mV differential step at 200 us
+xbath    vref    elp    eln     host_bath vin=1m tstep=200u
 
 * host signals, preset code 10000
 vramp    rampsrc vref   0.15
 rramp    rampsrc ramp   1k
-xclock   vdd vss clk sel1 sel2  host_clock
+xclock   vdd vss clk sel1 sel2  host_clock tclk=1.0003u
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16
 
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
-* F starts at VREF, so the filter needs no long settling
-.ic v(xdut.f)=0.3
+* The operating point holds the choppers still, so the outputs would start at the whole
+* offset times the gain. Start them together at the CMFB target and put the first clock
+* edge a quarter period in, where the chopped ripple crosses its mean. F itself still
+* takes six filter time constants, so the offset window ends at 200 us.
+.ic v(xdut.f)=0.3 v(xdut.outp)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.outn)={0.3 + (vdd - 0.3) * 51 / 611}
 
 .option method=gear reltol=1e-4
 .control
 save v(xdut.f) v(vref)
-tran 20n 420u 0 100n
+tran 20n 460u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata filter.dat v(xdut.f) v(vref)

@@ -201,7 +201,7 @@ def test_filter_figures_refer_offset_to_the_input():
     from analysis.filter import figures
 
     tau = 32e-6
-    time, output = first_order(tau, 100e-6, 0.1, offset=0.2995, stop=420e-6)
+    time, output = first_order(tau, 200e-6, 0.1, offset=0.2995, stop=460e-6)
     wave = {"time": time, "v(xdut.f)": output, "v(vref)": np.full_like(time, 0.3)}
     result = figures(wave)
     assert result["gain"] == pytest.approx(100, rel=1e-3)
