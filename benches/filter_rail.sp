@@ -14,24 +14,24 @@ xbath    vref    elp    eln     host_bath
 * host signals, preset code 10000
 vramp    rampsrc vref   0.15
 rramp    rampsrc ramp   1k
-xclock   vdd vss clk sel1 sel2  host_clock
+xclock   vdd vss clk sel1 sel2  host_clock tclk=1.0003u
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16
 
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
-* F starts at VREF, so the filter needs no long settling
-.ic v(xdut.f)=0.3
+* the filter bench's start, outputs together at the CMFB target
+.ic v(xdut.f)=0.3 v(xdut.outp)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.outn)={0.3 + (vdd - 0.3) * 51 / 611}
 
 .option method=gear reltol=1e-4
 .control
 save v(xdut.f) v(vref) v(vss)
-tran 20n 100u 0 100n
+tran 20n 200u 0 100n
 
 * eight filter cycles before the filter bench's step
 let offset = v(xdut.f) - v(vref)
-meas tran f_offset avg offset from=36u to=100u
-meas tran vss_pp pp v(vss) from=36u to=100u
+meas tran f_offset avg offset from=136u to=200u
+meas tran vss_pp pp v(vss) from=136u to=200u
 let f_offset_mv = f_offset * 1e3
 let vss_bounce_mv = vss_pp * 1e3
 echo "f_offset_mv = $&f_offset_mv"

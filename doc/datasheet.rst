@@ -50,10 +50,13 @@ resistance, 100 nF of decoupling beside it, and 0.1 Ohm in each of the VDD and V
 3.1 Recording
 ~~~~~~~~~~~~~
 
-The input chopper swaps the electrode pair at 250 kHz. One inner chopper sits at the
-sources of the NMOS cascodes, with the NMOS sinks inside it, and one between the PMOS
-sources and their cascodes, so the offsets of the input pair, the sinks and the sources
-all leave the OTA as a square wave. C1 across the outputs and the filter remove it.
+The input chopper swaps the electrode pair at 250 kHz. The output chopper sits at the
+drains of the NMOS cascodes, with the cascodes and the NMOS sinks inside it, and a
+second chopper between the PMOS sources and their cascodes, so the offsets of the input
+pair, the sinks, the NMOS cascodes and the sources all leave the OTA as a square wave.
+C1 across the outputs and the filter remove it. The output chopper opens all four
+switches in the dead time, because overlapping halves would short the outputs, and the
+cascode drains that it swaps between the outputs load them like a switched capacitor.
 Each flying capacitor samples the output in one chopper half; the two samples of one
 period are then placed between F and VREF together, so the square wave cancels inside
 each transfer. The filter time constant is R·C1 + (R + 1/(2·f_chop·C2))·C3, plus

@@ -55,42 +55,35 @@ C {lab_pin.sym} 20 230 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=cmfb}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vss}
 T {M6 9/2 ng=9: CMFB sink, same as M5} 70 180 0 0 0.25 0.25 {}
-T {folding-node chopper} 800 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -630 0 1 {name=l25 lab=fp}
-C {lab_pin.sym} 920 -570 0 1 {name=l26 lab=sn}
-C {lab_pin.sym} 880 -600 0 0 {name=l27 lab=ck2b}
+T {output chopper at the NMOS cascode drains} 800 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -630 0 1 {name=l25 lab=dp}
+C {lab_pin.sym} 920 -570 0 1 {name=l26 lab=outn}
+C {lab_pin.sym} 880 -600 0 0 {name=l27 lab=ck1}
 C {lab_pin.sym} 920 -600 0 1 {name=l28 lab=vss}
-T {M7 1/0.13 ng=1: straight: minimum size, the node sits near 0.17 V} 970 -620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -440 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -470 0 1 {name=l29 lab=fn}
-C {lab_pin.sym} 920 -410 0 1 {name=l30 lab=sp}
-C {lab_pin.sym} 880 -440 0 0 {name=l31 lab=ck2b}
+T {M7 4/0.13 ng=1: straight: R_on 1.8 kOhm at 0.45 V at ss_cold, so the cascode keeps its margin} 970 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -440 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -470 0 1 {name=l29 lab=dn}
+C {lab_pin.sym} 920 -410 0 1 {name=l30 lab=outp}
+C {lab_pin.sym} 880 -440 0 0 {name=l31 lab=ck1}
 C {lab_pin.sym} 920 -440 0 1 {name=l32 lab=vss}
-T {M8 1/0.13 ng=1: straight, same as M7} 970 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -310 0 1 {name=l33 lab=fp}
-C {lab_pin.sym} 920 -250 0 1 {name=l34 lab=sp}
-C {lab_pin.sym} 880 -280 0 0 {name=l35 lab=ck1b}
+T {M8 4/0.13 ng=1: straight, same as M7} 970 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -310 0 1 {name=l33 lab=dp}
+C {lab_pin.sym} 920 -250 0 1 {name=l34 lab=outp}
+C {lab_pin.sym} 880 -280 0 0 {name=l35 lab=ck2}
 C {lab_pin.sym} 920 -280 0 1 {name=l36 lab=vss}
-T {M9 1/0.13 ng=1: crossed, same as M7} 970 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -150 0 1 {name=l37 lab=fn}
-C {lab_pin.sym} 920 -90 0 1 {name=l38 lab=sn}
-C {lab_pin.sym} 880 -120 0 0 {name=l39 lab=ck1b}
+T {M9 4/0.13 ng=1: crossed, same as M7} 970 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -150 0 1 {name=l37 lab=dn}
+C {lab_pin.sym} 920 -90 0 1 {name=l38 lab=outn}
+C {lab_pin.sym} 880 -120 0 0 {name=l39 lab=ck2}
 C {lab_pin.sym} 920 -120 0 1 {name=l40 lab=vss}
-T {M10 1/0.13 ng=1: crossed, same as M7} 970 -140 0 0 0.25 0.25 {}
-T {Gated by the inverted opposite phase, so both
-halves conduct in the dead time and the sinks
-never lose their cascode.} 800 -8.0 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 200 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 860 200 0 0 {name=l41 lab=ck1}
-C {lab_pin.sym} 940 200 0 1 {name=l42 lab=ck1b}
-T {x1: kit inverter, crossed-half gate} 990 180 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 296.0 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 860 296.0 0 0 {name=l43 lab=ck2}
-C {lab_pin.sym} 940 296.0 0 1 {name=l44 lab=ck2b}
-T {x2: kit inverter, straight-half gate} 990 276.0 0 0 0.25 0.25 {}
+T {M10 4/0.13 ng=1: crossed, same as M7} 970 -140 0 0 0.25 0.25 {}
+T {The cascodes sit inside this chopper, so their Vgs mismatch is chopped too.
+At their sources it met the sinks' 3 uS and left 25 uV (1 sigma) at the input.
+Gated by ck1 and ck2 directly, so all four are open in the dead time:
+overlap would short the outputs. The cascode drains float for those few ns.} 800 -8.0 0 0 0.25 0.25 {}
 T {sources, source chopper, cascodes} 1700 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=M11 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -570 0 1 {name=l45 lab=da}
@@ -128,39 +121,39 @@ C {lab_pin.sym} 1820 170 0 1 {name=l66 lab=db}
 C {lab_pin.sym} 1780 200 0 0 {name=l67 lab=ck1}
 C {lab_pin.sym} 1820 200 0 1 {name=l68 lab=vdd}
 T {M16 1/0.13 ng=1: crossed, same as M15} 1870 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 360 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 360 0 0 {name=M17 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 390 0 1 {name=l69 lab=outp}
 C {lab_pin.sym} 1820 330 0 1 {name=l70 lab=qa}
 C {lab_pin.sym} 1780 360 0 0 {name=l71 lab=vbpc}
 C {lab_pin.sym} 1820 360 0 1 {name=l72 lab=vdd}
-T {M17 4/1 ng=1: PMOS cascode: 1 uA, low Vdsat} 1870 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M17 16/4 ng=2: PMOS cascode: 1 uA, low Vdsat, 64 um2 because its Vgs mismatch meets the sources' output conductance unchopped} 1870 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=M18 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 550 0 1 {name=l73 lab=outn}
 C {lab_pin.sym} 1820 490 0 1 {name=l74 lab=qb}
 C {lab_pin.sym} 1780 520 0 0 {name=l75 lab=vbpc}
 C {lab_pin.sym} 1820 520 0 1 {name=l76 lab=vdd}
-T {M18 4/1 ng=1: PMOS cascode, same as M17} 1870 500 0 0 0.25 0.25 {}
+T {M18 16/4 ng=2: PMOS cascode, same as M17} 1870 500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 680 0 0 {name=M19 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 650 0 1 {name=l77 lab=outp}
-C {lab_pin.sym} 1820 710 0 1 {name=l78 lab=sp}
+C {lab_pin.sym} 1820 650 0 1 {name=l77 lab=dp}
+C {lab_pin.sym} 1820 710 0 1 {name=l78 lab=fp}
 C {lab_pin.sym} 1780 680 0 0 {name=l79 lab=vbnc}
 C {lab_pin.sym} 1820 680 0 1 {name=l80 lab=vss}
 T {M19 32/2 ng=8: NMOS cascode: 1 uA, weak inversion for low Vdsat at 0.30 V out, L 2 um for Rout} 1870 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 840 0 0 {name=M20 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 810 0 1 {name=l81 lab=outn}
-C {lab_pin.sym} 1820 870 0 1 {name=l82 lab=sn}
+C {lab_pin.sym} 1820 810 0 1 {name=l81 lab=dn}
+C {lab_pin.sym} 1820 870 0 1 {name=l82 lab=fn}
 C {lab_pin.sym} 1780 840 0 0 {name=l83 lab=vbnc}
 C {lab_pin.sym} 1820 840 0 1 {name=l84 lab=vss}
 T {M20 32/2 ng=8: NMOS cascode, same as M19} 1870 820 0 0 0.25 0.25 {}
 T {load and CM sense} 2600 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 2700 -600 0 0 {name=R1 w=0.5e-6 l=500e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2700 -600 0 0 {name=R1 w=0.5e-6 l=507e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -630 0 1 {name=l85 lab=outp}
 C {lab_pin.sym} 2700 -570 0 1 {name=l86 lab=cm}
-T {R1 0.5/500: R/2 = 1.48 MOhm: gain 95 at code 16 with the cascode Rout, centre tap is the CM sense} 2750 -620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2700 -440 0 0 {name=R2 w=0.5e-6 l=500e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {R1 0.5/507: R/2 = 1.50 MOhm: 1.4% over 500 um makes up the switched cascode drains at ff_hot, centre tap is the CM sense} 2750 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2700 -440 0 0 {name=R2 w=0.5e-6 l=507e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -470 0 1 {name=l87 lab=cm}
 C {lab_pin.sym} 2700 -410 0 1 {name=l88 lab=outn}
-T {R2 0.5/500: R/2, same as R1} 2750 -460 0 0 0.25 0.25 {}
+T {R2 0.5/507: R/2, same as R1} 2750 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -280 0 0 {name=C1 model=cap_cmim w=39.8e-6 l=39.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -310 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 2700 -250 0 1 {name=l90 lab=outn}
