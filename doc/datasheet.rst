@@ -95,6 +95,12 @@ commit 6db7ef1. A figure from another run says so. The corners are tt (1.2 V, 27
 ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). No block
 is drawn yet, so no figure is from an extracted layout.
 
+Since that run the OTA's output chopper moved to the NMOS cascode drains (commit
+f430f34) and the comparator is new (commit aa91843). The comparator figures of section
+4.3 come from ``signoff sim`` runs of commit aa91843, the residual offset and the channel
+samples of section 4.4 from the runs that the README names; the other figures are those
+of the older run and are stale for the OTA and comparator until the next whole run.
+
 In seven runs of that whole run the operating point failed and ngspice fell back to a
 transient one, which starts VREF low on its 100 us time constant: ``decision``,
 ``gate_drift`` and ``power`` at tt, ``untrimmed`` at tt samples 1 and 2, ``trim_range``
@@ -184,15 +190,14 @@ Offset at F, zero input, 1 Ohm rail     -            1.46         2.15         m
 (filter_rail)
 Injector ratio error, code 16           +0.009       +0.134       -0.163       %
 (inj_ratio, commit 6db7ef1)
-Delay at 5 mV overdrive (comp_delay)    0.58         0.78         0.38         us
-F peak to peak at the trips             0.27         0.21         0.51         mV
-(comp_delay)
-Decision 0.5 mV from RAMP (comp_delay)  right        right        wrong
-Current on (comp_delay)                 0.61         0.30         1.55         uA
-Current off (comp_delay)                0.60         0.17         9.5          nA
-Offset, 3 sigma of 30 samples           -2.20 to                               mV
-(comp_offset)                           +2.01
-Conversion error at the input (power)   242 (f)      82           89           uV
+Delay at 5 mV overdrive (comp_delay)    0.31         0.43         0.22         us
+Decision 0.5 mV from RAMP (comp_delay)  right        right        right
+Current on (comp_delay)                 1.60         0.91         2.95         uA
+Current off (comp_delay)                0.98         0.65         8.20         nA
+Offset, 3 sigma of 30 samples           0.774        0.809        0.755        mV
+(comp_offset)
+Conversion error at the input (power)   210 (f)      34           50           uV
+Lag on the ramp, at the input (power)   17.6         24.3         11.8         uV
 Dead time, least to largest             4.71 to      7.86 to      2.82 to      ns
 (clk_phases)                            4.93         8.18         2.90
 Select edge after its phase ends        1.20         1.18         1.20         ns
@@ -203,9 +208,13 @@ Select edge before its phase starts     2.00         2.01         2.00         u
 
 The offset at F exceeds 1.5 mV at tt and ff_hot: the F-side plate loads carry the
 outputs' common mode, about 82 mV above VREF, into F at every transfer, and the layout
-must keep them under 1 % of C2. The comparator's conversion error is mostly F's own
-movement at each enable edge, and the rest its lag on the 5 mV/us ramp. Both stand on
-``signoff/pending``.
+must keep them under 1 % of C2. The comparator is a cascoded 96/2 um PMOS pair on
+800 kOhm rhigh loads, two more resistor-loaded stages and a mirror, on 0.5 uA of tail at
+tt; a 28 fF capacitor from F to the inverted enable takes back the charge that the input
+device puts on F. Its conversion error is F's movement at the enable edge and its lag on
+the 5 mV/us ramp. A comparator within 2 uA cannot resolve in under 70 to 110 ns, 0.35 to
+0.55 mV at F on that ramp, so the 5 uV row stays on ``signoff/pending`` with its best
+figure (``doc/failures.rst``, entry 22).
 
 4.4 Whole channel
 ~~~~~~~~~~~~~~~~~
@@ -219,18 +228,18 @@ mismatch samples at each corner. Every channel run ran to its end.
 Figure (channel)                        tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
 Trimmed gain, nominal                   98.88        98.88        97.62        V/V
-Trimmed gain, 3 samples                 95.31 to     96.29 to     93.70 to     V/V
-                                        102.02       101.84       100.60
-Selected code, nominal; samples         13; 10, 11,  11; 9, 9,    20; 16, 17,
-                                        16           13           24
+Trimmed gain, 3 samples (run of         98.05 to     98.81 to     97.39 to     V/V
+commit fa03a03)                         99.16        99.04        97.51 (2)
+Selected code, nominal; samples         13; 13, 14,  11; 13, 14,  20; 20, 21
+(samples: run of commit fa03a03)        16           16
 Search time from reset release          1.26         1.26         1.26         ms
 F - VREF at the end of the search       149.7        148.6        150.7        mV
 F ripple at the end of the search       0.57         0.39         1.22         mV
 Gate drift from CAL to DONE             0.38         -0.06        2.58         mV
 Gain at code 16 without search,         100.9 to     100.8 to     92.9 to      V/V
 3 samples (untrimmed)                   101.6        107.2        94.6
-Residual offset at F, input-referred,   3.5 to       -10.7 to     -6.8 to      uV
-samples (untrimmed)                     62.8 (f)     92.6         69.9
+Residual offset at F, input-referred,   9.2 to       12.8 to      21.1 (2)     uV
+samples (untrimmed, commit f430f34)     17.0         20.2
 One search decision (decision)          205.7 (f)    127.3        75.6         us
 Power, recording and converting         21.9         10.3         48.9         uW
 (power)
@@ -239,9 +248,9 @@ Power, recording and converting         21.9         10.3         48.9         u
 The nominal gain sits 1.1 % to 2.4 % below 100 V/V. Most of that is the plate loads of
 section 4.3, which add a slope error of about half their share of C2 to the gain that the
 1 mV step reads, while the search trims the point at 150 mV where they cancel. The
-samples spread by -4 % to +3 % because the residual offset at F and the comparator's
-offset move each sample's trip point; one ff_hot sample reads 93.70 V/V, below 95 V/V
-(``signoff/pending``, ``rudek:spec:gain``). ngspice stopped the untrimmed run of ss_cold
+samples of that run spread by -4 % to +3 % because the residual offset at F moved each
+sample's trip point; with the output chopper at the cascode drains the samples of the
+run of commit fa03a03 lie within 2.7 % of 100 V/V (``doc/failures.rst``, entry 25). ngspice stopped the untrimmed run of ss_cold
 sample 3 at 18.3 us, so that sample has no figure. The power row of the specification is
 judged at tt alone.
 

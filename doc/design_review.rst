@@ -213,29 +213,38 @@ the state of that run. Figures are from the schematic netlists.
      - The residual offset at F reads -16 to +66 uV input-referred at ff_hot against
        15 uV, and its row is judged at tt alone.
      - major
-     - Open. The unchopped term is not found yet.
-     - ``review_offset`` (``untrimmed``, three samples): -58.8 to +48.3 uV at tt in
-       the whole run of commit 77dce01, and -109 to +57 uV over the samples of all
-       three corners in the same run (schematic); unmet and listed. The row is now
-       judged at every corner.
+     - The unchopped term was the NMOS cascodes' gate-source mismatch, which the sinks'
+       output conductance (about 3 uS) turned into a current that the chopper at the
+       cascode sources could not swap: about 30 uV (one sigma) at the input. The chopper
+       now sits at the cascode drains, with the cascodes and sinks inside it, and opens
+       all four switches in the dead time. The bench also started from an operating
+       point with the choppers still, so F had not settled in its offset window; it now
+       starts the outputs at the CMFB target and reads the offset 200 us in. What is
+       left is mostly the estimated plate loads of finding 18.
+     - ``review_offset`` (``untrimmed``, three samples, ``signoff sim`` runs of commit
+       f430f34, schematic): 9.2 to 17.0 uV at tt, 12.8 to 20.2 uV at ss_cold and
+       21.1 uV at ff_hot sample 2, against 15 uV; -10.7 to +92.6 uV in the whole run of
+       commit da29889. Unmet and listed while the plate loads stand at 1.5 % of C2.
    * - 17
      - The comparator's first-stage mirror starves when RAMP passes F, and its input
        device loads F with about 2 pF of channel charge.
      - major
-     - F drives the diode-loaded side of a 64/2 um pair, so the F-side device always
-       carries at least half the tail current and stays saturated; equal mirror
-       ratios in the second stage. The comparator benches take F from a kit
-       equivalent of the filter's output (1.4 pF and 28 MOhm rhigh) in place of
-       100 kOhm. Open: the offset, the conversion error and a decision 0.5 mV from
-       the threshold at ff_hot.
-     - ``comp_delay`` (nominal, schematic): F moves 0.29, 0.22 and 0.52 mV peak to
-       peak at tt, ss_cold and ff_hot (78 to 93 mV before). ``review_conversion``
-       (``power``): 107, 101 and 138 uV input-referred against 5 uV, of which F's
-       own movement is 81, 62 and 113 uV and the comparator's lag on the ramp the
-       rest. ``review_comp_offset`` (``comp_offset``, 30 samples at tt): 2.8 mV as
-       three sigma against 1 mV (2.1 mV for the old comparator on the same bench).
-       ``review_comp_near``: met at tt and ss_cold, missed at ff_hot, where F rises
-       0.45 mV during the decisions. All three are listed.
+     - The pair is 96/2 um with cascodes and 800 kOhm rhigh loads on both sides, so
+       neither device leaves saturation whatever RAMP does, and two more resistor-loaded
+       stages and a mirror follow (about 1.6 uA at tt). While off, the tail sits on
+       RAMP and every node has a DC path; a 28 fF MIM from F to the inverted enable takes
+       back the charge that the input device puts on F up to a mid-scale trip. The
+       comparator benches take F from a kit equivalent of the filter's output (1.4 pF and
+       28 MOhm rhigh) in place of 100 kOhm. Open: the conversion error. A comparator
+       within 2 uA needs at least 70 to 110 ns to resolve, which on the 5 mV/us ramp is
+       0.35 to 0.55 mV at F before any offset or charge, against 0.5 mV.
+     - ``review_comp_offset`` (``comp_offset``, 30 samples, ``signoff sim`` runs of
+       commit aa91843, schematic): 0.774, 0.809 and 0.755 mV as three sigma at tt,
+       ss_cold and ff_hot against 1 mV (2.2 mV before). ``review_comp_near``
+       (``comp_delay``): met at every corner. ``review_conversion`` (``power``): 210,
+       34 and 50 uV input-referred against 5 uV, of which the lag on the ramp is 17.6,
+       24.3 and 11.8 uV; the tt run's operating point fell back to a transient one and
+       F was still settling. Unmet after three recorded designs and listed.
    * - 18
      - The kit's schematic MIM capacitor has no plate parasitics, so finding 2 cannot
        show before layout.
@@ -252,9 +261,11 @@ the state of that run. Figures are from the schematic netlists.
      - C3 returns to VSS while VREF still rises at the first decision.
      - minor
      - C3 returns to VREF.
-     - Scratch runs of the filter deck at tt with VREF rising 33 uV/us: F - VREF
-       moves by -0.06 mV with C3 on VREF against -0.34 mV with C3 on VSS. The
-       channel's F at the first decision is not rerun yet; listed.
+     - ``review_c3_to_vref`` (``channel``, ``f_lag_mv``, nominal ``signoff sim`` run at
+       tt of commit 1548c8e, schematic): F - VREF over the clock cycle before the first
+       decision lies 0.040 mV from its mean over the window's last eight cycles
+       (about 1 mV with C3 on VSS). Scratch runs of the filter deck at tt with VREF
+       rising 33 uV/us: -0.06 mV with C3 on VREF against -0.34 mV on VSS.
    * - 20
      - The saturation-margin row covers the OTA at code 16 only.
      - major
@@ -348,11 +359,15 @@ was reviewed again by reading it against the requirements and the plan.
      - A VSS bounce when the transfer switches open shifts F, because C3 returns F to
        VSS while VREF is referred to the host's ground.
      - major
-     - C3 to VREF (finding 19); the filter deck on a 1 Ohm rail (``filter_rail``).
-       Open: the decision bench on the 1 Ohm rail.
+     - C3 to VREF (finding 19); the filter and decision decks on a 1 Ohm rail
+       (``filter_rail``, ``decision_rail``).
      - ``review_rail_bounce`` (``filter_rail``, whole run of commit da29889): 1.46 mV at
        ss_cold and 2.15 mV at ff_hot, with VSS bouncing 0.30 mV and 0.79 mV peak to
        peak, within 15 uV of the core rail's figures; unmet by the plate loads of
        finding 18 and listed. In scratch runs of the same deck the 1 Ohm rail moved
        F - VREF by +13 uV at ff_hot, against -55 uV with C3 on VSS, and with C3 on VSS
        the ss_cold run stopped at 10.3 us at two clock delays.
+       ``review_rail_bounce_decision`` (``decision_rail``, nominal ``signoff sim`` runs
+       of commit 71ad643): 75.62 us at ff_hot, as on the core rail, with F at the window
+       ends within 20 uV of the core rail's; at ss_cold ngspice stopped the run in three
+       of three clock delays ("timestep too small"), listed.

@@ -219,3 +219,46 @@ output resistance falls faster than R. The DAC unit and base were re-sized so th
 tail runs from 0.69 to 1.29 of its code-16 value: the code for 100 V/V now lies at 8.0 to
 28.1 over 30 samples at each corner (``trim_range``, clean-clone run of commit 141d2e1,
 schematic).
+
+22. Comparator conversion error out of reach within its current
+---------------------------------------------------------------
+The captured code's error against the static F stayed far above 5 uV at the input
+through three designs: 82 to 242 uV with the 64/2 um pair, 122 to 140 uV with three
+uncompensated gain stages (scratch runs), and 34 to 210 uV with the present cascoded
+pair and its 28 fF compensating capacitor (``power``, ``signoff sim`` runs of commit
+aa91843, schematic; the tt run started from a transient operating point). Matching to
+1 mV (3 sigma) needs at least 150 um2 per input device, about 100 fF per side; at a tail
+of 0.5 to 1 uA the first stage then takes 29 to 57 ns and the gain that follows at least
+40 ns more. The lag on a 5 mV/us ramp is therefore 0.35 to 0.55 mV at F before any
+offset or charge, against 0.5 mV. The row stays listed with its best figure.
+
+23. Decision on a 1 Ohm rail stops at ss_cold
+---------------------------------------------
+``decision_rail`` (the decision deck with 1 Ohm in each supply lead) stopped at ss_cold
+with "timestep too small" in three of three runs: at 290.3 us as committed, at 622.3 us
+and at 6.3 us with the host clock 1 and 2 ns later (commit 71ad643, schematic, Gear).
+At ff_hot it finished in 75.62 us, the same as on the core rail. The softer rail is the
+case that the kit's gate-current model handles worst (tool notes, section 2a); the row
+is listed.
+
+24. Trim-range operating point through the carry
+------------------------------------------------
+``trim_range`` at ff_hot sample 17 fell back to a transient operating point. No node
+floats: the first sweep's operating point at the carry from 13 to 14 needed source
+stepping, which stalled at 53.57 % of the sources, where the scaled code voltage crossed
+a step of the bench's code decoder. The decoder is gone; each code is now its own
+operating point from bit sources at supply levels. All 60 samples at ss_cold and ff_hot
+converge, with code_100 unchanged to 1e-4, at 55 % more CPU per run (commit 114aaff).
+
+25. Residual offset from the NMOS cascodes
+------------------------------------------
+The residual offset at F read -10.7 to +92.6 uV at the input over the samples. Two
+things made it. The untrimmed bench solved its operating point with the choppers still,
+so the outputs started at the whole offset times the gain and F had not settled by its
+100 us window: ss_cold sample 1 read 7.1 mV at F there and 5.34 mV from 200 us on
+(scratch run of the same deck). Of the settled figure, 4.24 mV came from the OTA's own
+averaged output: the NMOS cascodes' gate-source mismatch, seen through the sinks'
+output conductance of about 3 uS, outside the chopper at the cascode sources. The
+chopper now sits at the cascode drains and the bench starts at the chopped steady state:
+9.2 to 21.1 uV over the samples, most of it the plate loads of entry 16 (commits de93cfb
+and f430f34, ``signoff sim`` runs, schematic).

@@ -24,55 +24,50 @@ five-bit successive-approximation search trims the OTA tail current until an inj
 ## Results
 
 The table gives the main figures of the whole run `signoff run signoff/rudek.toml` of
-commit da29889 in a clean clone (`.ci/run`, empty HOME). Every figure is from the
-schematic netlists (xschem leaves, estimated wire and plate loads); no block is drawn
-yet. Where a row takes mismatch samples, the range over them is given. That run ended in
-SIGNOFF FAIL on one item: the injector bench's operating point failed at tt. The bench
-now runs with 1e12 Ohm capacitor shunts, and its row comes from `signoff sim` runs of
-commit 6db7ef1; with it, every item that fails in that run is on `signoff/pending`.
+commit da29889 in a clean clone (`.ci/run`, empty HOME), and, where this landing changed
+them, of nominal or sampled `signoff sim` runs and of the mismatch samples of the
+channel from the whole run of commit fa03a03; the column "Run" names the source. Every
+figure is from the schematic netlists (xschem leaves, estimated wire and plate loads);
+no block is drawn yet. Where a row takes mismatch samples, the range over them is given.
+Since da29889 the OTA's output chopper sits at the NMOS cascode drains and the
+comparator is new, so the rows of the older run that involve those blocks are stale
+until the next whole run.
 
-| Figure (bench) | Specification | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.88 | 98.88 | 97.62 | met |
-| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 95.31 to 102.02 | 96.29 to 101.84 | 93.70 to 100.60 | unmet |
-| Selected code, nominal (channel) | reported | 13 | 11 | 20 | |
-| Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms | 1.26 ms | recorded |
-| Gain at code 16, no search, 3 samples (untrimmed) | reported | 100.9 to 101.6 | 100.8 to 107.2 (2 samples) | 92.9 to 94.6 | reported |
-| One search decision (decision) | at most 250 us | 205.7 (f) | 127.3 | 75.6 | met |
-| Power while recording and converting (power) | at most 35 uW at tt | 21.9 | | | met |
-| Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.36 | 2.48 | 2.26 | met |
-| Supply rejection at 1 kHz, worst of 3 samples (psr) | at least 50 dB | 71.3 | 68.9 | 75.0 | met |
-| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 3.28 | 3.00 | 3.44 | met |
-| Filter time constant (filter) | at most 34.9 us | 22.3 | 30.3 | 18.3 | met |
-| Filter corner (filter) | reported | 8.21 kHz | 6.05 kHz | 10.77 kHz | reported |
-| Offset at F, zero input (filter) | within 1.5 mV | 1.77 | 1.46 | 2.13 | unmet |
-| Injector step against RAMP - VREF (inj_ratio, 6db7ef1) | 1/100 within 0.3 % | +0.009 % | +0.134 % | -0.163 % | met |
-| Code for 100 V/V, 30 samples (trim_range) | codes 2 to 29 | 11.2 to 17.5 | 8.0 to 14.3 | 20.3 to 28.1 | met |
-| Comparator offset, 3 sigma of 30 samples (comp_offset) | at most 1 mV | -2.20 to +2.01 mV | | | unmet |
-| Conversion error at the input (power) | within 5 uV | 242 (f) | 82 | 89 | unmet |
-| CMFB phase margin (cmfb_loop) | at least 45 deg | 59.0 | 50.8 | 60.4 | met |
-| Reference start-up after a 1 us ramp (startup) | at most 100 us | 7.3 us | 10.2 us | 5.4 us | met |
-| Least OTA saturation margin, codes 0 to 31 (ota_dc) | at least 0 mV | 16.8 mV | 20.2 mV | 1.8 mV | met |
-| Comparator delay at 5 mV overdrive (comp_delay) | at most 1 us | 0.58 us | 0.78 us | 0.38 us | met |
-| Clock dead time (clk_phases) | 2 ns to 10 ns | 4.71 to 4.93 ns | 7.86 to 8.18 ns | 2.82 to 2.90 ns | met |
+| Figure (bench) | Specification | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 98.05 to 99.16 | 98.81 to 99.04 | 97.39 to 97.51 (2 samples) | met so far | fa03a03 |
+| Selected code, samples (channel) | reported | 13, 14, 16 | 13, 14, 16 | 20, 21 | | fa03a03 |
+| Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms | 1.26 ms | recorded | fa03a03 |
+| F lag at the first decision (channel) | reported | 0.047 to 0.049 mV | 0.030 to 0.040 mV | 0.051 mV | | fa03a03 |
+| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | 9.2 to 17.0 | 12.8 to 20.2 | 21.1 (sample 2) | unmet | f430f34 |
+| Comparator offset, 3 sigma of 30 samples (comp_offset) | at most 1 mV | 0.774 | 0.809 | 0.755 | met | aa91843 |
+| Comparator delay at 5 mV overdrive (comp_delay) | at most 1 us | 0.31 us | 0.43 us | 0.22 us | met | aa91843 |
+| Decision 0.5 mV from RAMP (comp_delay) | right way | right | right | right | met | aa91843 |
+| Conversion error at the input (power) | within 5 uV | 210 (f) | 34 | 50 | unmet | aa91843 |
+| One search decision (decision) | at most 250 us | 213.6 (f) | 135.4 | 83.2 | met | aa91843 |
+| Power while recording and converting (power) | at most 35 uW at tt | 22.7 | | | met | aa91843 |
+| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.88 | 98.88 | 97.62 | met | da29889 |
+| Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.36 | 2.48 | 2.26 | met | da29889 |
+| Supply rejection at 1 kHz, worst of 3 samples (psr) | at least 50 dB | 71.3 | 68.9 | 75.0 | met | da29889 |
+| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 3.28 | 3.00 | 3.44 | met | da29889 |
+| Filter time constant (filter) | at most 34.9 us | 22.3 | 30.3 | 18.3 | met | da29889 |
+| Offset at F, zero input (filter) | within 1.5 mV | 1.77 | 1.46 | 2.13 | unmet | da29889 |
+| Injector step against RAMP - VREF (inj_ratio) | 1/100 within 0.3 % | +0.009 % | +0.134 % | -0.163 % | met | 6db7ef1 |
+| Code for 100 V/V, 30 samples (trim_range) | codes 2 to 29 | 11.2 to 17.5 | 8.0 to 14.3 | 20.3 to 28.1 | met | da29889 |
+| CMFB phase margin (cmfb_loop) | at least 45 deg | 59.0 | 50.8 | 60.4 | met | da29889 |
+| Least OTA saturation margin, codes 0 to 31 (ota_dc) | at least 0 mV | 16.8 mV | 20.2 mV | 1.8 mV | met | da29889 |
+| Clock dead time (clk_phases) | 2 ns to 10 ns | 4.71 to 4.93 ns | 7.86 to 8.18 ns | 2.82 to 2.90 ns | met | da29889 |
 
 (f) In these runs the operating point failed and ngspice fell back to a transient one,
 which starts VREF low, so the figure is suspect (`signoff/pending`, `op_fallback`).
 
-Every channel run of that whole run ran to its end, at all three corners and samples;
-ngspice stopped one untrimmed run at ss_cold (`doc/failures.rst`). The nominal gain sits
-1 % to 2.4 % below 100 V/V, mostly from the estimated plate loads on the flying
-capacitors, and the samples spread by -4 % to +3 % with the residual offset at F and
-the comparator's offset. Outside CI, `make crossings` found that hot at 1.08 V the bias
-devices leave saturation (datasheet, section 4.5).
-
-`.ci/run` on a clean clone of commit 141d2e1, which differs from da29889 only in the
-injector bench and the documents, reproduced every figure above, passed the injector rows
-and ended in SIGNOFF OPEN in 61 minutes on 8 cores. Its benches cost 440 CPU minutes
-(channel 295, untrimmed 46, decision 27, trim_range 25, ripple 17, filter 12, power 12,
-the rest 5, from the analysis times that ngspice reports). A channel run costs 19 to 28
-CPU minutes, against 10 in the plan, so CI would not finish in its 120 minutes on a
-machine with 2 cores.
+The samples of the trimmed gain now lie within 2.7 % of 100 V/V, against 93.70 to
+102.02 V/V before, because the residual offset at F fell from up to 92.6 uV to about
+20 uV at the input (`doc/failures.rst`, entry 25). The whole run of commit fa03a03 was
+still running when this was written: its channel runs cost 34 to 41 CPU minutes each on
+a machine shared with other simulations, against 10 in the plan, so CI would not finish
+in its 120 minutes on a machine with 2 cores (`signoff/pending`, `channel_cpu`). The
+clean-clone run of commit 141d2e1 took 61 minutes on 8 cores and 440 CPU minutes.
 
 Rows that are not met, and every part of the specification not built yet, are listed
 in `signoff/pending`.
