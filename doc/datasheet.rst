@@ -238,8 +238,8 @@ F ripple at the end of the search       0.57         0.39         1.22         m
 Gate drift from CAL to DONE             0.38         -0.06        2.58         mV
 Gain at code 16 without search,         100.9 to     100.8 to     92.9 to      V/V
 3 samples (untrimmed)                   101.6        107.2        94.6
-Residual offset at F, input-referred,   9.2 to       12.8 to      21.1 (2)     uV
-samples (untrimmed, commit f430f34)     17.0         20.2
+Residual offset at F, input-referred,   -3.2 to      12.8 to      24.3 to      uV
+samples (untrimmed, run of fa03a03)     22.6         20.3         29.4 (2)
 One search decision (decision)          205.7 (f)    127.3        75.6         us
 Power, recording and converting         21.9         10.3         48.9         uW
 (power)

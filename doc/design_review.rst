@@ -221,9 +221,9 @@ the state of that run. Figures are from the schematic netlists.
        point with the choppers still, so F had not settled in its offset window; it now
        starts the outputs at the CMFB target and reads the offset 200 us in. What is
        left is mostly the estimated plate loads of finding 18.
-     - ``review_offset`` (``untrimmed``, three samples, ``signoff sim`` runs of commit
-       f430f34, schematic): 9.2 to 17.0 uV at tt, 12.8 to 20.2 uV at ss_cold and
-       21.1 uV at ff_hot sample 2, against 15 uV; -10.7 to +92.6 uV in the whole run of
+     - ``review_offset`` (``untrimmed``, three samples, whole run of commit fa03a03,
+       schematic): -3.2 to 22.6 uV at tt, 12.8 to 20.3 uV at ss_cold and 24.3 to
+       29.4 uV at ff_hot (two samples finished at the time of writing), against 15 uV; -10.7 to +92.6 uV in the whole run of
        commit da29889. Unmet and listed while the plate loads stand at 1.5 % of C2.
    * - 17
      - The comparator's first-stage mirror starves when RAMP passes F, and its input

@@ -260,5 +260,5 @@ so the outputs started at the whole offset times the gain and F had not settled 
 averaged output: the NMOS cascodes' gate-source mismatch, seen through the sinks'
 output conductance of about 3 uS, outside the chopper at the cascode sources. The
 chopper now sits at the cascode drains and the bench starts at the chopped steady state:
-9.2 to 21.1 uV over the samples, most of it the plate loads of entry 16 (commits de93cfb
-and f430f34, ``signoff sim`` runs, schematic).
+-3.2 to 29.4 uV over the samples, most of it the plate loads of entry 16 (whole run of
+commit fa03a03, schematic).

@@ -39,7 +39,7 @@ until the next whole run.
 | Selected code, samples (channel) | reported | 13, 14, 16 | 13, 14, 16 | 20, 21 | | fa03a03 |
 | Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms | 1.26 ms | recorded | fa03a03 |
 | F lag at the first decision (channel) | reported | 0.047 to 0.049 mV | 0.030 to 0.040 mV | 0.051 mV | | fa03a03 |
-| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | 9.2 to 17.0 | 12.8 to 20.2 | 21.1 (sample 2) | unmet | f430f34 |
+| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | -3.2 to 22.6 | 12.8 to 20.3 | 24.3 to 29.4 (2 samples) | unmet | fa03a03 |
 | Comparator offset, 3 sigma of 30 samples (comp_offset) | at most 1 mV | 0.774 | 0.809 | 0.755 | met | aa91843 |
 | Comparator delay at 5 mV overdrive (comp_delay) | at most 1 us | 0.31 us | 0.43 us | 0.22 us | met | aa91843 |
 | Decision 0.5 mV from RAMP (comp_delay) | right way | right | right | right | met | aa91843 |
@@ -62,8 +62,8 @@ until the next whole run.
 which starts VREF low, so the figure is suspect (`signoff/pending`, `op_fallback`).
 
 The samples of the trimmed gain now lie within 2.7 % of 100 V/V, against 93.70 to
-102.02 V/V before, because the residual offset at F fell from up to 92.6 uV to about
-20 uV at the input (`doc/failures.rst`, entry 25). The whole run of commit fa03a03 was
+102.02 V/V before, because the residual offset at F fell from up to 92.6 uV to at most
+29.4 uV at the input (`doc/failures.rst`, entry 25). The whole run of commit fa03a03 was
 still running when this was written: its channel runs cost 34 to 41 CPU minutes each on
 a machine shared with other simulations, against 10 in the plan, so CI would not finish
 in its 120 minutes on a machine with 2 cores (`signoff/pending`, `channel_cpu`). The
