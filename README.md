@@ -35,10 +35,10 @@ until the next whole run.
 
 | Figure (bench) | Specification | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 98.05 to 99.16 | 98.81 to 99.04 | 97.39 to 97.51 (2 samples) | met so far | fa03a03 |
-| Selected code, samples (channel) | reported | 13, 14, 16 | 13, 14, 16 | 20, 21 | | fa03a03 |
+| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 98.05 to 99.16 | 98.81 to 99.04 | 97.02 to 97.51 | met | fa03a03 |
+| Selected code, samples (channel) | reported | 13, 14, 16 | 13, 14, 16 | 19, 20, 21 | | fa03a03 |
 | Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms | 1.26 ms | recorded | fa03a03 |
-| F lag at the first decision (channel) | reported | 0.047 to 0.049 mV | 0.030 to 0.040 mV | 0.051 mV | | fa03a03 |
+| F lag at the first decision (channel) | reported | 0.047 to 0.049 mV | 0.030 to 0.040 mV | 0.051 to 0.055 mV | | fa03a03 |
 | Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | -3.2 to 22.6 | 12.8 to 20.3 | 24.3 to 29.4 (2 samples) | unmet | fa03a03 |
 | Comparator offset, 3 sigma of 30 samples (comp_offset) | at most 1 mV | 0.774 | 0.809 | 0.755 | met | aa91843 |
 | Comparator delay at 5 mV overdrive (comp_delay) | at most 1 us | 0.31 us | 0.43 us | 0.22 us | met | aa91843 |
