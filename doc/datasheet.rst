@@ -227,10 +227,10 @@ mismatch samples at each corner. Every channel run ran to its end.
 ======================================  ===========  ===========  ===========  =======
 Figure (channel)                        tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Trimmed gain, nominal                   98.88        98.88        97.62        V/V
+Trimmed gain, nominal (fa03a03)         98.26        98.98        97.24        V/V
 Trimmed gain, 3 samples (run of         98.05 to     98.81 to     97.02 to     V/V
 commit fa03a03)                         99.16        99.04        97.51
-Selected code, nominal; samples         13; 13, 14,  11; 13, 14,  20; 19, 20,
+Selected code, nominal; samples         14; 13, 14,  14; 13, 14,  20; 19, 20,
 (samples: run of commit fa03a03)        16           16           21
 Search time from reset release          1.26         1.26         1.26         ms
 F - VREF at the end of the search       149.7        148.6        150.7        mV

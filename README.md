@@ -46,7 +46,7 @@ until the next whole run.
 | Conversion error at the input (power) | within 5 uV | 210 (f) | 34 | 50 | unmet | aa91843 |
 | One search decision (decision) | at most 250 us | 213.6 (f) | 135.4 | 83.2 | met | aa91843 |
 | Power while recording and converting (power) | at most 35 uW at tt | 22.7 | | | met | aa91843 |
-| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.88 | 98.88 | 97.62 | met | da29889 |
+| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.26 | 98.98 | 97.24 | met | fa03a03 |
 | Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.36 | 2.48 | 2.26 | met | da29889 |
 | Supply rejection at 1 kHz, worst of 3 samples (psr) | at least 50 dB | 71.3 | 68.9 | 75.0 | met | da29889 |
 | Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 3.28 | 3.00 | 3.44 | met | da29889 |
