@@ -18,10 +18,10 @@ rreset   rstsrc  rst_n  1k
 .csparam  stop_time={stop_time}
 
 * VREF comes up with the supply through 1 kOhm and 100 nF; 1 mV step at step_time
-xbath    vref    elp    eln     host_bath vin=1m tstep={step_time} tramp=1u
+xbath    vref    elp    eln     refhost  host_bath vin=1m tstep={step_time} tramp=1u
 
 * RAMP at VREF + 150 mV for the search, EN low
-vramp    rampsrc vref   0.15
+vramp    rampsrc refhost  0.15
 rramp    rampsrc ramp   1k
 ven      ensrc   0      0
 ren      ensrc   en     1k

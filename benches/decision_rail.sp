@@ -8,10 +8,10 @@
 vsupply  supply  0      {vdd}
 xrail    supply  vdd    vss     host_rail rlead=1
 
-xbath    vref    elp    eln     host_bath
+xbath    vref    elp    eln     refhost  host_bath
 
 * calibration from 5 us, RAMP at VREF + 150 mV
-vramp    rampsrc vref   0.15
+vramp    rampsrc refhost  0.15
 rramp    rampsrc ramp   1k
 xclock   vdd vss clk sel1 sel2  host_clock
 vcal     calsrc  0      pwl(0 0 5u 0 5.005u {vdd})

@@ -9,10 +9,10 @@ vsupply  supply  0      {vdd}
 xrail    supply  vdd    vss     host_rail
 
 * bath reference, 1 mV differential step at 200 us
-xbath    vref    elp    eln     host_bath vin=1m tstep=200u
+xbath    vref    elp    eln     refhost  host_bath vin=1m tstep=200u
 
 * host signals, preset code 10000
-vramp    rampsrc vref   0.15
+vramp    rampsrc refhost  0.15
 rramp    rampsrc ramp   1k
 xclock   vdd vss clk sel1 sel2  host_clock tclk=1.0003u
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16

@@ -9,12 +9,12 @@ vsupply  supply  0      {vdd}
 xrail    supply  vdd    vss     host_rail
 
 * bath reference and electrodes, no step
-xbath    vref    elp    eln     host_bath vin=0 tstep=1
+xbath    vref    elp    eln     refhost  host_bath vin=0 tstep=1
 
 * The clock is held low, so the gates float on the injector exactly as during CAL and
 * only the gate and junction leakage moves them. The highest code draws the most tail
 * current and leaves the least headroom.
-vramp    rampsrc vref   0.15
+vramp    rampsrc refhost  0.15
 rramp    rampsrc ramp   1k
 vclk     clksrc  0      0
 rclk     clksrc  clk    1k

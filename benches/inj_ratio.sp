@@ -9,10 +9,10 @@ vsupply  supply  0      {vdd}
 xrail    supply  vdd    vss     host_rail
 
 * bath reference and electrodes at rest
-xbath    vref    elp    eln     host_bath
+xbath    vref    elp    eln     refhost  host_bath
 
 * host signals: RAMP at the calibration level, code 16
-vramp    rampsrc vref   0.15
+vramp    rampsrc refhost  0.15
 rramp    rampsrc ramp   1k
 xclock   vdd vss clk sel1 sel2  host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half calheld en  host_code code=16

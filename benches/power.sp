@@ -8,10 +8,10 @@
 vsupply  supply  0      {vdd}
 xrail    supply  vdd    vss     host_rail
 
-xbath    vref    elp    eln     host_bath
+xbath    vref    elp    eln     refhost  host_bath
 
 * conversions at 10 kS/s: ramp VREF - 0.2 V to VREF + 0.2 V in 80 us with EN high
-vramp    rampsrc vref   pwl(0 -0.2 10u -0.2 90u 0.2 90.1u -0.2 100u -0.2) r=0
+vramp    rampsrc refhost  pwl(0 -0.2 10u -0.2 90u 0.2 90.1u -0.2 100u -0.2) r=0
 rramp    rampsrc ramp   1k
 ven      ensrc   0      pulse(0 {vdd} 10u 5n 5n 80u 100u)
 ren      ensrc   en     1k

@@ -18,7 +18,7 @@ relp     elpsrc  elp    20k
 reln     elnsrc  eln    20k
 
 * clock held high: every chopper straight
-vramp    rampsrc vref   0.15
+vramp    rampsrc refsrc  0.15
 rramp    rampsrc ramp   1k
 vclk     clksrc  0      {vdd}
 rclk     clksrc  clk    1k

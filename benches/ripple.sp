@@ -9,10 +9,10 @@ vsupply  supply  0      {vdd}
 xrail    supply  vddrail vss    host_rail
 vripple  vdd     vddrail sin(0 5m 250k)
 
-xbath    vref    elp    eln     host_bath
+xbath    vref    elp    eln     refhost  host_bath
 
 * host signals, preset code 10000
-vramp    rampsrc vref   0.15
+vramp    rampsrc refhost  0.15
 rramp    rampsrc ramp   1k
 xclock   vdd vss clk sel1 sel2  host_clock
 xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16

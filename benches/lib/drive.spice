@@ -36,9 +36,11 @@ xde  be  en    vdd vss  drive
 * ----------------------------------------------------------------------------
 * Bath reference and electrodes, differential step vin at tstep
 * ----------------------------------------------------------------------------
-.subckt host_bath vref elp eln params: vin=0 tstep=1 tramp=0
-vref  refsrc  0     pwl(0 {tramp > 0 ? 0 : 0.3} {tramp + 1n} 0.3)
-rref  refsrc  vref  1k
+* refhost is the host's own reference source, ahead of its 1 kOhm, from which the
+* host also drives RAMP
+.subckt host_bath vref elp eln refhost params: vin=0 tstep=1 tramp=0
+vref  refhost  0     pwl(0 {tramp > 0 ? 0 : 0.3} {tramp + 1n} 0.3)
+rref  refhost  vref  1k
 cref  vref    0     100n
 velp  elpsrc  vref  pwl(0 0 {tstep} 0 {tstep + 5n} {vin / 2})
 veln  elnsrc  vref  pwl(0 0 {tstep} 0 {tstep + 5n} {-vin / 2})
