@@ -80,7 +80,8 @@ the ends of the range; it cannot tell a correct end code from an untrimmable par
 ~~~~~~~~~~~~~~
 
 The host raises EN, runs RAMP from VREF - 0.2 V to VREF + 0.2 V and captures the time
-at which OUT falls. The full scale is +-2 mV at the input.
+at which OUT rises, when RAMP crosses F. OUT stays low while EN is low. The full scale
+is +-2 mV at the input.
 
 4. Characteristics
 ------------------
