@@ -31,13 +31,24 @@ xde      low     en     vdd vss  drive
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
-* F starts at VREF, so the filter needs no long settling
-.ic v(xdut.f)=0.3
+* F starts at VREF, so the filter needs no long settling. The idle pair's plates sit
+* between two open switches, and left free they stop the operating point at tt, so
+* they start at the common-mode target as if just sampled.
+.ic v(xdut.f)=0.3 v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
 
 .option method=gear reltol=1e-4
 .control
 save v(xdut.f) v(vref) v(out)
 tran 20n 900u 0 100n
+
+* A failed operating point falls back to a transient one, which starts VREF low behind
+* its 100 nF; such a run stops here instead of printing figures.
+let vref_start = v(vref)[0]
+let f_start = v(xdut.f)[0]
+if abs(vref_start - 0.3) gt 3e-3 or abs(f_start - 0.3) gt 1e-3
+  echo "error: VREF $&vref_start V and F $&f_start V at the start, not 0.3 V: the operating point failed"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 wrdata decision.dat v(xdut.f) v(vref) v(out)

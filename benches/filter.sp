@@ -30,6 +30,15 @@ cout out vss 10f
 .control
 save v(xdut.f) v(vref)
 tran 20n 460u 0 100n
+
+* A failed operating point falls back to a transient one, which starts VREF low behind
+* its 100 nF; such a run stops here instead of printing figures.
+let vref_start = v(vref)[0]
+let f_start = v(xdut.f)[0]
+if abs(vref_start - 0.3) gt 3e-3 or abs(f_start - 0.3) gt 1e-3
+  echo "error: VREF $&vref_start V and F $&f_start V at the start, not 0.3 V: the operating point failed"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 wrdata filter.dat v(xdut.f) v(vref)

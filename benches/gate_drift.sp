@@ -29,15 +29,29 @@ xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk
 cout  out   vss  10f
 cfclk fclk  vss  10f
 
+* The filter's output and the idle pair's plates have no DC path with the clock held,
+* and left free they stop the operating point at tt, so they start where they would
+* sit in operation.
+.ic v(xdut.f)=0.3 v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
+
 .option method=gear reltol=1e-4
 .control
 set devices = ( xmcas xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 )
-set vecs = ( v(xdut.gp) v(xdut.gn) v(vref) )
+set vecs = ( v(xdut.gp) v(xdut.gn) v(vref) v(xdut.f) )
 foreach d $devices
   set vecs = ( $vecs @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vds] @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vdss] )
 end
 save $vecs
 tran 1u 1.28m 0 2u
+
+* A failed operating point falls back to a transient one, which starts VREF low behind
+* its 100 nF; such a run stops here instead of printing figures.
+let vref_start = v(vref)[0]
+let f_start = v(xdut.f)[0]
+if abs(vref_start - 0.3) gt 3e-3 or abs(f_start - 0.3) gt 1e-3
+  echo "error: VREF $&vref_start V and F $&f_start V at the start, not 0.3 V: the operating point failed"
+  quit 1
+end
 
 * gate common mode against VREF from the start of CAL to the end of a full search
 let cm = (v(xdut.gp) + v(xdut.gn)) / 2 - v(vref)

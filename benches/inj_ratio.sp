@@ -26,25 +26,27 @@ xcal     calsrc  cal    vdd vss  drive
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
-* F starts at VREF, so the filter needs no long settling
-.ic v(xdut.f)=0.3
+* F starts at VREF, so the filter needs no long settling. The idle pair's plates sit
+* between two open switches, and left free they stop the operating point at tt, so
+* they start at the common-mode target as if just sampled.
+.ic v(xdut.f)=0.3 v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
 
-* With the 1e15 Ohm capacitor shunts of the other benches the operating point fails and
-* falls back to a transient one, which leaves VREF low; the ratio does not see the shunts.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .control
-save v(xdut.gp) v(xdut.gn) v(ramp) v(vref)
+save v(xdut.gp) v(xdut.gn) v(ramp) v(vref) v(xdut.f)
 tran 20n 38.3u 0 50n
+
+* A failed operating point falls back to a transient one, which starts VREF low behind
+* its 100 nF; such a run stops here instead of printing figures.
+let vref_start = v(vref)[0]
+let f_start = v(xdut.f)[0]
+if abs(vref_start - 0.3) gt 3e-3 or abs(f_start - 0.3) gt 1e-3
+  echo "error: VREF $&vref_start V and F $&f_start V at the start, not 0.3 V: the operating point failed"
+  quit 1
+end
 
 let vgate  = v(xdut.gp) - v(xdut.gn)
 let vdrive = v(ramp) - v(vref)
-
-* A failed operating point turns into a transient one that leaves VREF low for 100 us.
-meas tran vref_level avg v(vref) from=29.6u to=38.2u
-if abs(vref_level - 0.3) gt 10m
-  echo "VREF is not at its level: the operating point failed"
-  quit 1
-end
 
 * Late windows of five phases in a row, ck1 ck2 ck1 ck2 ck1, weighted so that a linear
 * drift of the floating gates cancels. Each phase ends 2.3 us after a whole 4 us. The
