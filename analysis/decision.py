@@ -5,7 +5,9 @@ from .step import first_crossing, settling_time
 from .waveform import run_post, window_mean
 
 # code steps of the bench: (time, end of its window, F rising)
-STEPS = ((300e-6, 600e-6, True), (600e-6, 900e-6, False))
+# The windows end about six time constants after the step at ss_cold, so the settled
+# level is extrapolated from each window's tail rather than read at its end.
+STEPS = ((160e-6, 400e-6, True), (400e-6, 640e-6, False))
 BAND = 0.6e-3
 THRESHOLD = 0.6
 CYCLE = 8e-6
@@ -14,7 +16,7 @@ CYCLE = 8e-6
 def decision_time(wave, start, end, rising, band=BAND, threshold=THRESHOLD):
     """Trim step to settled F and tripped comparator, whichever is later."""
     time = wave["time"]
-    settle = settling_time(time, wave["v(xdut.f)"], start, end, band)
+    settle = settling_time(time, wave["v(xdut.f)"], start, end, band, extrapolate=True)
     trip = first_crossing(time, wave["v(out)"], threshold, start, rising=not rising) - start
     return max(settle, trip), settle, trip
 

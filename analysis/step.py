@@ -62,23 +62,66 @@ def step_figures(time, output, reference, t_step, cycle, frequency=1e3):
     }
 
 
-def settling_time(time, output, t_step, t_end, band, cycle=8e-6):
-    """Time from t_step until output, averaged over one filter cycle, stays within
-    band of its mean over the last cycle before t_end.  The last quarter of the
-    window must be inside the band."""
-    width = 400
+def running_mean(time, output, cycle, width=400):
+    """One-cycle running mean of output on a uniform grid, NaN for the first cycle."""
     grid = np.arange(time[0], time[-1], cycle / width)
     smooth = np.interp(grid, time, output)
     kernel = np.ones(width) / width
     averaged = np.convolve(smooth, kernel, mode="full")[:grid.size]
     averaged[:width] = np.nan
-    final = window_mean(time, output, t_end - cycle, t_end)
+    return grid, averaged
+
+
+def tail_fit(time, output, t_step, t_end, cycle=8e-6, start=0.5):
+    """Final level, time constant and fit error of a single-pole tail a + b*exp(-t/tau),
+    fitted to the one-cycle running mean over the window from `start` of the way
+    after t_step to t_end."""
+    grid, averaged = running_mean(time, output, cycle)
+    late = (grid >= t_step + start * (t_end - t_step)) & (grid <= t_end) & np.isfinite(averaged)
+    if np.count_nonzero(late) < 10:
+        raise WaveformError("no tail to fit before the end of the window")
+    t = grid[late] - t_step
+    y = averaged[late]
+    span = t_end - t_step
+    best = None
+    for tau in np.geomspace(cycle / 4, 20 * span, 800):
+        basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        error = np.sqrt(np.mean((basis @ coefficients - y) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, coefficients)
+    error, tau, (final, amplitude) = best
+    if not cycle / 4 < tau < 20 * span:
+        raise WaveformError("the tail is not exponential")
+    return final, tau, error, amplitude * np.exp(-span / tau)
+
+
+def settling_time(time, output, t_step, t_end, band, cycle=8e-6, extrapolate=False):
+    """Time from t_step until output, averaged over one filter cycle, stays within
+    band of its final level.
+
+    The final level is the mean over the last cycle before t_end, and then the last
+    quarter of the window must be inside the band.  With extrapolate, it is the level
+    that the tail fitted over the window's second half approaches, so the window may
+    end soon after the output settles: the fit must then match within a tenth of the
+    band, the tail left at t_end must be under half the band, and the output must stay
+    inside the band for the last two cycles.
+    """
+    grid, averaged = running_mean(time, output, cycle)
+    if extrapolate:
+        final, _, error, left = tail_fit(time, output, t_step, t_end, cycle)
+        if error > 0.1 * band or abs(left) > 0.5 * band:
+            raise WaveformError("output not settled by the end of its window")
+        latest = t_end - 2 * cycle
+    else:
+        final = window_mean(time, output, t_end - cycle, t_end)
+        latest = t_end - 0.25 * (t_end - t_step)
     inside = (grid > t_step + cycle) & (grid <= t_end)
     outside = np.nonzero(inside & ~(np.abs(averaged - final) <= band))[0]
     if outside.size == 0:
         return cycle
     k = outside[-1]
-    if grid[k] > t_end - 0.25 * (t_end - t_step):
+    if grid[k] > latest:
         raise WaveformError("output not settled by the end of its window")
     return grid[k + 1] - t_step
 

@@ -17,8 +17,8 @@ xclock   vdd vss clk sel1 sel2  host_clock
 vcal     calsrc  0      pwl(0 0 5u 0 5.005u {vdd})
 xdcal    calsrc  cal    vdd vss  drive
 
-* full-range trim steps: code 0, 31 at 300 us, 0 again at 600 us
-vcode    codesrc 0      pwl(0 0 300u 0 300.005u {vdd} 600u {vdd} 600.005u 0)
+* full-range trim steps: code 0, 31 at 160 us, 0 again at 400 us
+vcode    codesrc 0      pwl(0 0 160u 0 160.005u {vdd} 400u {vdd} 400.005u 0)
 xd0      codesrc t0     vdd vss  drive
 xd1      codesrc t1     vdd vss  drive
 xd2      codesrc t2     vdd vss  drive
@@ -39,7 +39,7 @@ cout out vss 10f
 .option method=gear reltol=1e-4
 .control
 save v(xdut.f) v(vref) v(out)
-tran 20n 900u 0 100n
+tran 20n 640u 0 100n
 
 * A failed operating point falls back to a transient one, which starts VREF low behind
 * its 100 nF; such a run stops here instead of printing figures.

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from analysis.decision import decision_time, figures as decision_figures
+from analysis.decision import STEPS, decision_time, figures as decision_figures
 from analysis.step import first_crossing, settling_time, step_figures
 from analysis.waveform import WaveformError, read_table, window_mean
 
@@ -162,9 +162,10 @@ def test_first_crossing_tells_edges_apart():
 # decision
 
 def decision_wave(tau_up, tau_down):
-    time = np.linspace(0, 900e-6, 90001)
-    up = np.where(time > 300e-6, 1 - np.exp(-(time - 300e-6) / tau_up), 0.0)
-    down = np.where(time > 600e-6, 1 - np.exp(-(time - 600e-6) / tau_down), 0.0)
+    (rise, fall, _), (_, end, _) = STEPS
+    time = np.linspace(0, end, int(end / 10e-9) + 1)
+    up = np.where(time > rise, 1 - np.exp(-(time - rise) / tau_up), 0.0)
+    down = np.where(time > fall, 1 - np.exp(-(time - fall) / tau_down), 0.0)
     level = 0.42 + 0.06 * up - 0.06 * down
     out = np.where(level < 0.45, 1.2, 0.0)
     return {"time": time, "v(xdut.f)": level, "v(out)": out}
@@ -173,29 +174,46 @@ def decision_wave(tau_up, tau_down):
 @pytest.mark.parametrize("taus", [(20e-6, 30e-6), (30e-6, 20e-6)])
 def test_decision_picks_the_slower_step(taus):
     wave = decision_wave(*taus)
-    up = decision_time(wave, 300e-6, 600e-6, True)[0]
-    down = decision_time(wave, 600e-6, 900e-6, False)[0]
+    up = decision_time(wave, *STEPS[0])[0]
+    down = decision_time(wave, *STEPS[1])[0]
     slow = averaged_settle(max(taus), 0.06, 0.6e-3)
     assert max(up, down) == pytest.approx(slow, rel=0.01)
     assert (up > down) == (taus[0] > taus[1])
 
 
+def test_decision_reads_a_slow_step_against_its_extrapolated_level():
+    # 40 us leaves 0.15 mV of tail at the window's end, which a level read there
+    # would take as settled, and the decision would read about 12 us short
+    wave = decision_wave(40e-6, 20e-6)
+    up = decision_time(wave, *STEPS[0])[0]
+    assert up == pytest.approx(averaged_settle(40e-6, 0.06, 0.6e-3), rel=0.01)
+
+
+def test_decision_fails_when_a_window_ends_unsettled():
+    wave = decision_wave(70e-6, 20e-6)
+    with pytest.raises(WaveformError):
+        decision_time(wave, *STEPS[0])
+
+
 def test_decision_trip_edge_matters():
     wave = decision_wave(20e-6, 20e-6)
-    settle, trip = decision_time(wave, 300e-6, 600e-6, True)[1:]
+    settle, trip = decision_time(wave, *STEPS[0])[1:]
     assert trip == pytest.approx(20e-6 * np.log(2), rel=0.01)
     assert trip < settle
 
 
 def with_reference(wave):
     """VREF rising 5 mV over the record, so that F alone reads wrong."""
-    wave["v(vref)"] = 0.3 + 5e-3 * wave["time"] / 900e-6
+    end = STEPS[-1][1]
+    wave["v(vref)"] = 0.3 + 5e-3 * wave["time"] / end
     return wave
 
 
 def expected_levels_mv():
-    up = 180 - 5 * 596 / 900
-    down = 120 + 60 * np.exp(-10) - 5 * 896 / 900
+    (rise, fall, _), (_, end, _) = STEPS
+    middle = lambda stop: 5 * (stop - 4e-6) / end
+    up = 120 + 60 * (1 - np.exp(-(fall - 4e-6 - rise) / 20e-6)) - middle(fall)
+    down = 120 + 60 * np.exp(-(end - 4e-6 - fall) / 30e-6) - middle(end)
     return up, down
 
 
@@ -226,7 +244,8 @@ def test_decision_post_needs_the_reference(tmp_path):
 
 def test_settled_level_needs_the_whole_window():
     wave = with_reference(decision_wave(20e-6, 30e-6))
-    short = {name: column[wave["time"] < 895e-6] for name, column in wave.items()}
+    end = STEPS[-1][1]
+    short = {name: column[wave["time"] < end - 5e-6] for name, column in wave.items()}
     with pytest.raises(WaveformError):
         decision_figures(short)
 
