@@ -21,10 +21,12 @@ xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk
 cout out vss 10f
 
 * The operating point holds the choppers still, so the outputs would start at the whole
-* offset times the gain. Start them together at the CMFB target and put the first clock
+* offset times the gain. Start them, and the idle pair's plates, which sit between two
+* open switches, together at the CMFB target and put the first clock
 * edge a quarter period in, where the chopped ripple crosses its mean. F itself still
 * takes six filter time constants, so the offset window ends at 200 us.
 .ic v(xdut.f)=0.3 v(xdut.outp)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.outn)={0.3 + (vdd - 0.3) * 51 / 611}
++ v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
 
 .option method=gear reltol=1e-4
 .control

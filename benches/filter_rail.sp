@@ -20,8 +20,9 @@ xcode    vdd vss t0 t1 t2 t3 t4 half cal en  host_code code=16
 xdut vdd vss elp eln vref ramp clk cal en t0 t1 t2 t3 t4 half sel1 sel2 out fclk rudek_core
 cout out vss 10f
 
-* the filter bench's start, outputs together at the CMFB target
+* the filter bench's start, outputs and the idle pair's plates together at the CMFB target
 .ic v(xdut.f)=0.3 v(xdut.outp)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.outn)={0.3 + (vdd - 0.3) * 51 / 611}
++ v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
 
 .option method=gear reltol=1e-4
 .control
