@@ -11,11 +11,13 @@ xrail    supply  vdd    vss     host_rail
 vreset   rstsrc  0      pwl(0 0 1u 0 1.005u {vdd})
 rreset   rstsrc  rst_n  1k
 
-* input step and end of the run, for the sources and the gain windows
-.param    step_time=1.48m
-.param    stop_time=1.74m
+* input step and end of the run, for the sources and the gain windows; DONE rises
+* at 1.293 ms, and the step follows the settled level read in the 40 us before it
+.param    step_time=1.39m
+.param    stop_time=1.65m
 .csparam  step_time={step_time}
 .csparam  stop_time={stop_time}
+.csparam  supply={vdd}
 
 * VREF comes up with the supply through 1 kOhm and 100 nF; 1 mV step at step_time
 xbath    vref    elp    eln     refhost  host_bath vin=1m tstep={step_time} tramp=1u
@@ -43,11 +45,33 @@ ct4   trim4 vss  10f
 
 .option method=trap reltol=3e-4 trtol=7
 .control
-save v(xdut.xcore.f) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save v(xdut.xcore.f) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vref) v(vdd) v(xdut.cal) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 20n $&stop_time 0 100n
+
+* start state and run length
+if time[length(time) - 1] lt stop_time - 1n
+  echo "transient stopped early"
+  quit 1
+end
+if abs(v(vdd)[0]) gt 10m or abs(v(vref)[0]) gt 10m
+  echo "supply or VREF not at zero at the start: the operating point failed"
+  quit 1
+end
+let levelstart = step_time - 40u
+meas tran vddlevel  avg v(vdd)  from=$&levelstart to=$&step_time
+meas tran vreflevel avg v(vref) from=$&levelstart to=$&step_time
+if abs(vddlevel - supply) gt 20m or abs(vreflevel - 0.3) gt 5m
+  echo "supply or VREF not at its level before the step"
+  quit 1
+end
 
 * search
 meas tran tdone when v(done)=0.6 rise=1
+meas tran tcal  when v(xdut.cal)=0.6 fall=1
+if tcal gt tdone - 200u
+  echo "DONE rose before F settled"
+  quit 1
+end
 let search_ms = (tdone - 1u) * 1e3
 let codetime = stop_time - 10u
 let code = 0
@@ -69,8 +93,8 @@ meas tran fsettled avg fref from=$&lastwindow to=$&sampled
 let f_lag_mv = (ffirst - fsettled) * 1e3
 
 * F at the end of the last decision window
-let window = tdone - 24u
-let windowend = tdone - 8u
+let window = tcal - 24u
+let windowend = tcal - 8u
 meas tran fripple pp  v(xdut.xcore.f) from=$&window to=$&windowend
 meas tran fcal    avg v(xdut.xcore.f) from=$&window to=$&windowend
 meas tran vrefcal avg v(vref)         from=$&window to=$&windowend
@@ -83,21 +107,27 @@ meas tran cmstart avg gatecm from=12u to=16u
 meas tran cmend   avg gatecm from=$&window to=$&windowend
 let gate_drift_mv = (cmend - cmstart) * 1e3
 
-* low-frequency gain: five filter cycles before the step and at the end; F falls
-* 150 mV when CAL ends, so the step waits 7 filter time constants of ss_cold after DONE
-if tdone gt step_time - 200u
-  echo "search ended too late for the gain windows"
+* F over the filter cycle before DONE against its recording level, read just before the step;
+* that level lies 2.6 filter time constants of ss_cold past DONE, so it takes in
+* more than 90% of what is left of F's fall at DONE
+if tdone gt step_time - 80u
+  echo "search ended too late for the settled level"
   quit 1
 end
-let before = step_time - 40u
-let after  = stop_time - 40u
-meas tran fbefore avg v(xdut.xcore.f) from=$&before to=$&step_time
-meas tran fafter  avg v(xdut.xcore.f) from=$&after  to=$&stop_time
+let donecycle = tdone - 8u
+meas tran fdone    avg fref from=$&donecycle  to=$&tdone
+meas tran frecord  avg fref from=$&levelstart to=$&step_time
+let f_done_mv = (fdone - frecord) * 1e3
+
+* low-frequency gain: five filter cycles before the step and at the end
+let after = stop_time - 40u
+meas tran fbefore avg v(xdut.xcore.f) from=$&levelstart to=$&step_time
+meas tran fafter  avg v(xdut.xcore.f) from=$&after      to=$&stop_time
 let gain = (fafter - fbefore) / 1m
 
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(xdut.xcore.f) v(vref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+wrdata channel.dat v(xdut.xcore.f) v(vref) v(xdut.cal) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 echo "gain = $&gain"
 echo "search_ms = $&search_ms"
@@ -106,6 +136,7 @@ echo "f_ripple_mv = $&f_ripple_mv"
 echo "f_cal_mv = $&f_cal_mv"
 echo "gate_drift_mv = $&gate_drift_mv"
 echo "f_lag_mv = $&f_lag_mv"
+echo "f_done_mv = $&f_done_mv"
 
 * run time of the analyses, for the datasheet
 rusage all

@@ -3,9 +3,16 @@
 // rudek_cal.sv    Gain trim successive-approximation search
 // ============================================================================
 
+// Cycles of the 4 us clock, sized for a filter time constant of 32 us, which is the
+// slowest measured (30.3 us at ss_cold) with 5% left for bias changes. START_CYCLES
+// covers the reference start-up (under 100 us) and F's rise towards the calibration
+// level; the first window, at the same code, finishes that settling. A window of 5.5
+// time constants leaves 0.4% of a trim step, and 7 after CAL falls leave 0.14 mV of
+// F's 150 mV fall. The search reaches DONE 323 cycles (1.292 ms) after reset release.
 module rudek_cal #(
-    parameter int START_CYCLES = 64,
-    parameter int BIT_CYCLES   = 48
+    parameter int START_CYCLES  = 36,
+    parameter int BIT_CYCLES    = 44,
+    parameter int SETTLE_CYCLES = 56
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,11 +28,15 @@ module rudek_cal #(
 
     localparam int SYNC_CYCLES   = 2;
     localparam int DECIDE_CYCLES = BIT_CYCLES + SYNC_CYCLES;
-    localparam int COUNT_BITS    = $clog2((START_CYCLES > DECIDE_CYCLES ? START_CYCLES : DECIDE_CYCLES) + 1);
+    localparam int LONGEST       = START_CYCLES > DECIDE_CYCLES
+                                 ? (START_CYCLES > SETTLE_CYCLES ? START_CYCLES : SETTLE_CYCLES)
+                                 : (DECIDE_CYCLES > SETTLE_CYCLES ? DECIDE_CYCLES : SETTLE_CYCLES);
+    localparam int COUNT_BITS    = $clog2(LONGEST + 1);
     localparam logic [COUNT_BITS-1:0] START_LAST  = COUNT_BITS'(START_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] DECIDE_LAST = COUNT_BITS'(DECIDE_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
 
-    typedef enum logic [1:0] {IDLE, START, SEARCH, FINISH} state_t;
+    typedef enum logic [2:0] {IDLE, START, SEARCH, SETTLE, FINISH} state_t;
 
     state_t     state;
     logic [COUNT_BITS-1:0] count;
@@ -89,13 +100,23 @@ module rudek_cal #(
                             trim  <= trim_kept;
                             cal   <= 1'b0;
                             half  <= 1'b1;
-                            done  <= 1'b1;
-                            err   <= (trim_kept == 5'd0) || (trim_kept == 5'd31);
-                            state <= FINISH;
+                            state <= SETTLE;
                         end else begin
                             trim      <= trim_kept | (5'b00001 << (bit_index - 1'b1));
                             bit_index <= bit_index - 1'b1;
                         end
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // F falls to its recording level before the host may convert
+                SETTLE: begin
+                    if (count == SETTLE_LAST) begin
+                        count <= '0;
+                        done  <= 1'b1;
+                        err   <= (trim == 5'd0) || (trim == 5'd31);
+                        state <= FINISH;
                     end else begin
                         count <= count + 1'b1;
                     end
