@@ -3,16 +3,13 @@
 // rudek_cal.sv    Gain trim successive-approximation search
 // ============================================================================
 
-// Cycles of the 4 us clock, sized for a filter time constant of 32 us, which is the
-// slowest measured (30.3 us at ss_cold) with 5% left for bias changes. START_CYCLES
-// covers the reference start-up (under 100 us) and F's rise towards the calibration
-// level; the first window, at the same code, finishes that settling. A window of 5.5
-// time constants leaves 0.4% of a trim step, and 7 after CAL falls leave 0.14 mV of
-// F's 150 mV fall. The search reaches DONE 323 cycles (1.292 ms) after reset release.
+// Cycles of the 4 us clock for a filter time constant of up to 32 us, the 30.3 us
+// measured at ss_cold with 5% left for bias changes. DONE rises 323 cycles (1.292 ms)
+// after reset release.
 module rudek_cal #(
-    parameter int START_CYCLES  = 36,
-    parameter int BIT_CYCLES    = 44,
-    parameter int SETTLE_CYCLES = 56
+    parameter int START_CYCLES  = 36,   // reference up (under 100 us), F near its calibration level
+    parameter int BIT_CYCLES    = 44,   // 5.5 time constants, 0.4% of a trim step left
+    parameter int SETTLE_CYCLES = 56    // 7 time constants, 0.14 mV of F's 150 mV fall left
 ) (
     input  logic       clk,
     input  logic       rst_n,
