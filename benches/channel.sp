@@ -12,9 +12,9 @@ vreset   rstsrc  0      pwl(0 0 1u 0 1.005u {vdd})
 rreset   rstsrc  rst_n  1k
 
 * input step and end of the run, for the sources and the gain windows; DONE rises
-* at 1.293 ms, and the step follows the settled level read in the 40 us before it
-.param    step_time=1.39m
-.param    stop_time=1.65m
+* at 1.405 ms, and the step follows the settled level read in the 40 us before it
+.param    step_time=1.502m
+.param    stop_time=1.762m
 .csparam  step_time={step_time}
 .csparam  stop_time={stop_time}
 .csparam  supply={vdd}
@@ -53,8 +53,8 @@ if time[length(time) - 1] lt stop_time - 1n
   echo "transient stopped early"
   quit 1
 end
-if abs(v(vdd)[0]) gt 10m or abs(v(vref)[0]) gt 10m
-  echo "supply or VREF not at zero at the start: the operating point failed"
+if abs(v(vdd)[0]) gt 10m or abs(v(vref)[0]) gt 10m or abs(v(xdut.xcore.f)[0]) gt 10m
+  echo "supply, VREF or F not at zero at the start: the operating point failed"
   quit 1
 end
 let levelstart = step_time - 40u

@@ -4,10 +4,10 @@
 // ============================================================================
 
 // Cycles of the 4 us clock for a filter time constant of up to 32 us, the 30.3 us
-// measured at ss_cold with 5% left for bias changes. DONE rises 323 cycles (1.292 ms)
+// measured at ss_cold with 5% left for bias changes. DONE rises 351 cycles (1.404 ms)
 // after reset release.
 module rudek_cal #(
-    parameter int START_CYCLES  = 36,   // reference up (under 100 us), F near its calibration level
+    parameter int START_CYCLES  = 64,   // VREF's 100 us rise: F lags the shrinking step under 1 mV
     parameter int BIT_CYCLES    = 44,   // 5.5 time constants, 0.4% of a trim step left
     parameter int SETTLE_CYCLES = 56    // 7 time constants, 0.14 mV of F's 150 mV fall left
 ) (

@@ -6,13 +6,13 @@
 module tb_rudek_cal;
 
     // the design's own cycle counts, which the channel co-simulates
-    localparam int START_CYCLES  = 36;
+    localparam int START_CYCLES  = 64;
     localparam int BIT_CYCLES    = 44;
     localparam int SETTLE_CYCLES = 56;
     localparam int CAL_CYCLES    = START_CYCLES + 5 * (BIT_CYCLES + 2);
     localparam int DONE_CYCLES   = CAL_CYCLES + SETTLE_CYCLES;
     localparam real PERIOD       = 4000.0;
-    localparam real SEARCH_LIMIT = 1.3e6;
+    localparam real SEARCH_LIMIT = 1.5e6;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
