@@ -71,10 +71,19 @@ injector's dividers, and each injection capacitor swaps between RAMP and VREF in
 with the chopper, in opposite phase on the two sides. The divider nodes sit at VREF
 while CAL is low, and the dividers return to VREF, so the gates follow VREF while it is
 still settling after power-up. The search waits 64 clock cycles, then sets each bit from
-the MSB, waits 48 cycles, samples the comparator through two flip-flops and keeps the
-bit while F is below RAMP. After bit 0 it clears CAL, adds the half unit to centre the
-quantisation error and raises DONE. ERR means that the search ended at code 0 or 31,
-the ends of the range; it cannot tell a correct end code from an untrimmable part.
+the MSB, waits 44 cycles, samples the comparator through two flip-flops and keeps the
+bit while F is below RAMP. After bit 0 it clears CAL and adds the half unit to centre the
+quantisation error. F then falls from the calibration level to the recording level, and
+the search holds the code for 56 more cycles, seven filter time constants at ss_cold,
+before it raises DONE, so that a conversion from DONE on reads F within 0.5 mV of its
+settled level. DONE rises 351 cycles (1.404 ms) after reset release. ERR rises with DONE
+when the search ended at code 0 or 31, the ends of the range; it cannot tell a correct
+end code from an untrimmable part.
+
+The window and the settling are sized for a filter time constant of up to 32 us. The
+start-up wait covers the rise of VREF behind the host's 1 kOhm and 100 nF: RAMP - VREF
+shrinks as VREF rises, and F lags the injected step by a filter time constant, so a
+shorter wait biases the first decision (``doc/failures.rst``, entry 27).
 
 3.3 Conversion
 ~~~~~~~~~~~~~~

@@ -262,3 +262,41 @@ output conductance of about 3 uS, outside the chopper at the cascode sources. Th
 chopper now sits at the cascode drains and the bench starts at the chopped steady state:
 -3.2 to 29.4 uV over the samples, most of it the plate loads of entry 16 (whole run of
 commit fa03a03, schematic).
+
+26. Operating point at tt fell back to a transient one
+------------------------------------------------------
+The decision and power benches at tt lost their operating point (gmin and source
+stepping both ended on a NaN iterate) and ngspice fell back to a transient one, which
+left VREF at 0.144 V and 0.170 V behind its 100 nF. The idle flying pair's plates sit
+between two open switches with no DC path, and with F held at 0.3 V the solver could not
+place them. A shunt of 1e14 Ohm, itl1 of 500 and 1000, 100 gmin and source steps and
+``.nodeset`` in place of ``.ic`` all fell back the same way; 1e12 Ohm converged but pulls
+the floating gates (entry 15). The transient benches now start those plates at the
+outputs' common mode, as if the pair had just sampled, and every one of them stops with
+a message when VREF or F is not where it starts. Decision and power at tt then read
+100.4 us and 37.5 uV against 205.7 us and 191 uV from the fallen-back runs (``signoff
+sim`` runs of commit 6dd9206, schematic). The injector bench no longer needs its own
+shunt setting.
+
+27. First decision biased by the rise of VREF
+---------------------------------------------
+With the start-up wait cut to 36 cycles the first comparator sample came at 325 us,
+while VREF, behind the host's 1 kOhm and 100 nF, was still 11 mV low and rising. The
+injected step follows RAMP - VREF down as VREF rises, and F lags it by about one filter
+time constant, so F read 2.5 mV high at tt and 4.3 mV at ss_cold at that decision, 1.7 %
+and 2.8 % of the step, which clears the MSB of a part that needs code 16 or 17. RAMP used
+to follow the chip's own VREF pin in the benches and hid it. The start-up wait is back at
+64 cycles, which leaves about 0.9 mV at F, and DONE rises at 1.404 ms: inside the 1.5 ms
+of the specification and over the 1.3 ms that the plan allots (``channel`` runs of commit
+d473313, schematic, and the logic testbench).
+
+28. Channel at ss_cold stopped after RAMP moved to the host's reference
+-----------------------------------------------------------------------
+Once RAMP was taken from the host's own reference, the nominal channel at ss_cold
+stopped with "timestep too small" at 306.8 us, 2 ns into a falling clock edge, with the
+new search logic and with the old one alike; ``make standin`` stopped at 176.8 us, and
+host clocks of 0.80032 us and 0.80037 us ran to the end (99.08 V/V, code 14; commit
+d473313, schematic). This is the clock-edge stop of entry 12, moved by the netlist
+change. The power bench at ss_cold stopped the same way at 90.3 us and finished with the
+clock 1 ns and 2 ns later, and the decision bench on the 1 Ohm rail stopped at ss_cold at
+124.3 us as committed and at 5.58 us with the clock 1 ns and 2 ns later (commit 0af9afd).
