@@ -269,7 +269,46 @@ the nominal channel runs, and ``filter_tt.png`` and ``filter_ff_hot.png`` the fi
 bench's 1 mV step at code 16. ``make plots CORNER=tt`` and ``CORNER=ff_hot`` made them
 from the same whole run.
 
-4.5 Crossings
+4.5 Error budget of the trimmed gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search trims one point, F - VREF = 150 mV at the calibration level, so every term
+that differs between that point and the recorded low-frequency gain moves the trimmed
+gain. The table gives the terms measured at code 16 before the bias of this landing
+(nominal ``signoff sim`` runs and plain ngspice runs with sign-off's header of commits
+6dd9206 and f5e8809, schematic), in percent of gain, beside the plan's worst-case
+budget. The plate loads are the estimated 1.5 % of C2 on each F-side plate.
+
+=============================================  ======  =======  ======  ============
+Term (bench)                                   tt      ss_cold  ff_hot  Plan budget
+=============================================  ======  =======  ======  ============
+Comparator mean offset at the calibration      +0.035  +0.026   +0.050  +-0.7
+level (comp_offset)
+Half unit against half an LSB (trim_dac)       -0.000  +0.002   -0.001  +-0.8 with
+                                                                        quantisation
+Plate loads, slope at the 75 mV target         -0.86   -0.94    -0.82   +-1.0 residual
+(filter_rail, F at 0 and 1.5 mV)                                        output offset
+Output common mode above its target at the     -0.18   +0.04    -0.28
+calibration level (gate_transfer)
+F offset without the plate loads (filter_rail) -0.23   -0.18    -0.26
+Electrodes recording against the injector in   -0.24   +0.25    -0.08   +-0.5 injector
+CAL (gate_transfer)
+Sum                                            -1.47   -0.80    -1.39
+Trimmed gain, nominal, against 100 V/V         -1.74   -1.02    -2.00
+(channel, commits fa03a03 and f1eec2a)
+=============================================  ======  =======  ======  ============
+
+The plate loads dominate. The search trims the point at which the F-side plate sits at
+F's own level, while in recording the plate carries the outputs' common mode into F in
+proportion to half the signal, so the recorded gain is about half the plates' share of
+C2 lower. A common-mode target at VREF itself would make the plate charge proportional
+to the signal in both modes and take the term out, at the cost of 75 mV of headroom for
+the NMOS sinks in CAL; a layout that keeps the F-side plate load under 0.2 % of C2 would
+do the same. Neither is in this landing, so the terms stand as measured. The ff_hot
+channel figure is the nominal run at ff, 85 C and 1.08 V of commit f1eec2a (code 26), and
+about 0.6 % of it is not explained by the terms above.
+
+4.6 Crossings
 ~~~~~~~~~~~~~
 
 ``make crossings`` runs each block's shortest bench once, nominal, at five crossings
@@ -312,7 +351,7 @@ crossings (``crossing_passives``) and the offset at F (``crossing_f_offset``), a
 decision near the threshold misses at both fast and hot crossings as at ff_hot. The
 supply rejection read 134 to 157 dB at these nominal runs, which carry no mismatch.
 
-4.6 CPU time
+4.7 CPU time
 ~~~~~~~~~~~~
 
 ``.ci/run`` on a clean clone of commit 141d2e1, which differs from da29889 only in the
