@@ -31,7 +31,7 @@ cfclk fclk  vss  10f
 
 .option method=gear reltol=1e-4
 .control
-set devices = ( xmcas xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 )
+set devices = ( xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 )
 set vecs = ( v(xdut.gp) v(xdut.gn) v(vref) )
 foreach d $devices
   set vecs = ( $vecs @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vds] @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vdss] )
@@ -46,7 +46,7 @@ meas tran cmend   find cm at=1.275m
 let drift_mv = (cmend - cmstart) * 1e3
 let cm_end_mv = cmend * 1e3
 
-* least saturation margin of the tail sources and cascode (the switches sit in triode)
+* least saturation margin of the tail sources (the switches sit in triode)
 let start_mv = 1e3
 let end_mv = 1e3
 set worst = none

@@ -88,14 +88,14 @@ foreach code 0 31 16
 
     * OTA
     let margin = $margin
-    foreach d xm1 xm2 xm11 xm12 xm17 xm18 xm21 xm22 xm23 xm25 xm28 xm30 xm31
+    foreach d xm1 xm2 xm11 xm12 xm17 xm18 xm21 xm22 xm23 xm25 xm28 xm30 xm31 xm36
       let m = abs(@n.xota.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$d}.nsg13_lv_pmos[vdss])
       if m < margin
         let margin = m
         set worst = "$d code $code"
       end
     end
-    foreach d xm3 xm4 xm5 xm6 xm19 xm20 xm24 xm26 xm27 xm29 xm32
+    foreach d xm3 xm4 xm5 xm6 xm19 xm20 xm24 xm26 xm27 xm29 xm32 xm34 xm35
       let m = abs(@n.xota.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xota.{$d}.nsg13_lv_nmos[vdss])
       if m < margin
         let margin = m
@@ -106,14 +106,14 @@ foreach code 0 31 16
 
     * reference, trim base and bits, sinks and comparator bias
     let margin = $bias_margin
-    foreach d xmref1 xmref2 xmdiode xmvcas xmcas xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 xmhalf xmiota xmicomp
+    foreach d xmref1 xmref2 xmpc2 xmdiode xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 xmhalf xmiota xmpci xmicomp xmpcc xmpnb xmppb
       let m = abs(@n.xtrim.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xtrim.{$d}.nsg13_lv_pmos[vdss])
       if m < margin
         let margin = m
         set bias_worst = "$d code $code"
       end
     end
-    foreach d xmref3 xmref4 xmsink1 xmsink2
+    foreach d xmref3 xmnc3 xmref4 xmsink1 xmncs1 xmnnb xmnpb
       let m = abs(@n.xtrim.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xtrim.{$d}.nsg13_lv_nmos[vdss])
       if m < margin
         let margin = m

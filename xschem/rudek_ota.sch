@@ -31,30 +31,30 @@ C {lab_pin.sym} 20 -470 0 1 {name=l6 lab=itail}
 C {lab_pin.sym} -20 -440 0 0 {name=l7 lab=gn}
 C {lab_pin.sym} 20 -440 0 1 {name=l8 lab=itail}
 T {M2 30/1 ng=6: input pair, same as M1} 70 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3 l=2u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3 l=3u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l9 lab=fp}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -20 -280 0 0 {name=l11 lab=cmslow}
 C {lab_pin.sym} 20 -280 0 1 {name=l12 lab=vss}
-T {M3 27/2 ng=6: folding sink: 3 uA on the slow CMFB path, wide for 0.15 V Vdsat at ff_hot, L as M24 so the CMFB ratio holds} 70 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M4 l=2u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3 54/3 ng=12: folding sink: 20x the CMFB diode, L 3 um so that the diode Vgs clears its Vdsat at ff_hot} 70 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M4 l=3u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l13 lab=fn}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -20 -120 0 0 {name=l15 lab=cmslow}
 C {lab_pin.sym} 20 -120 0 1 {name=l16 lab=vss}
-T {M4 27/2 ng=6: folding sink, same as M3} 70 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5 l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4 54/3 ng=12: folding sink, same as M3} 70 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5 l=3u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l17 lab=fp}
 C {lab_pin.sym} 20 70 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -20 40 0 0 {name=l19 lab=cmfb}
 C {lab_pin.sym} 20 40 0 1 {name=l20 lab=vss}
-T {M5 9/2 ng=9: CMFB sink: 1.5 uA, 1.8x the CMFB diode, wide for low Vdsat like M3} 70 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5 6/3 ng=6: CMFB fast path: 2x the CMFB diode, L as M3} 70 20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=3u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=fn}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=cmfb}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vss}
-T {M6 9/2 ng=9: CMFB sink, same as M5} 70 180 0 0 0.25 0.25 {}
+T {M6 6/3 ng=6: CMFB sink, same as M5} 70 180 0 0 0.25 0.25 {}
 T {output chopper at the NMOS cascode drains} 800 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 1 {name=l25 lab=dp}
@@ -186,33 +186,29 @@ C {lab_pin.sym} 3620 -410 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 3620 -470 0 1 {name=l104 lab=ct}
 C {lab_pin.sym} 3580 -440 0 0 {name=l105 lab=cm}
 C {lab_pin.sym} 3620 -440 0 1 {name=l106 lab=ct}
-T {M22 4/1 ng=1: CMFB pair: 0.5 uA, sets the loop gm} 3670 -460 0 0 0.25 0.25 {}
+T {M22 4/1 ng=1: CMFB pair: 0.5 uA, sets the loop gm, senses the divided centre tap} 3670 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -280 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -250 0 1 {name=l107 lab=cmfb}
 C {lab_pin.sym} 3620 -310 0 1 {name=l108 lab=ct}
-C {lab_pin.sym} 3580 -280 0 0 {name=l109 lab=vcmref}
+C {lab_pin.sym} 3580 -280 0 0 {name=l109 lab=vref}
 C {lab_pin.sym} 3620 -280 0 1 {name=l110 lab=ct}
-T {M23 4/1 ng=1: CMFB pair, same as M22} 3670 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -120 0 0 {name=M24 l=2u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M23 4/1 ng=1: CMFB pair, same as M22, gate at VREF: no current into the pin} 3670 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -120 0 0 {name=M24 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -150 0 1 {name=l111 lab=cmfb}
 C {lab_pin.sym} 3620 -90 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 3580 -120 0 0 {name=l113 lab=cmfb}
 C {lab_pin.sym} 3620 -120 0 1 {name=l114 lab=vss}
-T {M24 5/2 ng=5: CMFB diode: 0.5 uA at balance with the sinks, mirror pole near 5 MHz} 3670 -140 0 0 0.25 0.25 {}
+T {M24 3/3 ng=3: CMFB diode: 0.25 uA at balance after the bleed, 1/20 of the sinks} 3670 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 40 0 0 {name=M25 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 70 0 1 {name=l115 lab=vbx}
 C {lab_pin.sym} 3620 10 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 3580 40 0 0 {name=l117 lab=vbp}
 C {lab_pin.sym} 3620 40 0 1 {name=l118 lab=vdd}
 T {M25 1/4 ng=1: 0.5 uA into the cascode bias foot, lets M33 stay short} 3670 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3600 200 0 0 {name=R3 w=0.5e-6 l=51e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 170 0 1 {name=l119 lab=vcmref}
-C {lab_pin.sym} 3600 230 0 1 {name=l120 lab=vref}
-T {R3 0.5/51: lower leg of the VDD divider: VREF + 75 mV at 1.2 V} 3650 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3600 1480 0 0 {name=R4 w=0.5e-6 l=338e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 1480 0 0 {name=R4 w=0.5e-6 l=1014e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 1450 0 1 {name=l121 lab=cmfb}
 C {lab_pin.sym} 3600 1510 0 1 {name=l122 lab=cmslow}
-T {R4 0.5/338: 1 MOhm: slow CMFB path to the folding sinks, corner near 150 kHz} 3650 1460 0 0 0.25 0.25 {}
+T {R4 0.5/1014: 3 MOhm: slow CMFB path to the folding sinks, corner near 50 kHz for 45 deg at ss_cold} 3650 1460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 1640 0 0 {name=C6 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 1610 0 1 {name=l123 lab=cmslow}
 C {lab_pin.sym} 3600 1670 0 1 {name=l124 lab=vss}
@@ -241,31 +237,54 @@ C {lab_pin.sym} 3620 870 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 3580 840 0 0 {name=l139 lab=iota}
 C {lab_pin.sym} 3620 840 0 1 {name=l140 lab=vss}
 T {M29 1/4 ng=1: 0.25 uA for the PMOS cascode bias} 3670 820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1000 0 0 {name=M30 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1000 0 0 {name=M30 l=20u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1030 0 1 {name=l141 lab=vbpc}
 C {lab_pin.sym} 3620 970 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 3580 1000 0 0 {name=l143 lab=vbpc}
 C {lab_pin.sym} 3620 1000 0 1 {name=l144 lab=vdd}
-T {M30 0.5/20 ng=1: PMOS cascode bias: long and narrow, about 0.3 V across the sources} 3670 980 0 0 0.25 0.25 {}
+T {M30 0.7/20 ng=1: PMOS cascode bias: M17 saturated at ff_hot and M11 at ss_cold} 3670 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1160 0 0 {name=M31 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1190 0 1 {name=l145 lab=vbnc}
 C {lab_pin.sym} 3620 1130 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 3580 1160 0 0 {name=l147 lab=vbp}
 C {lab_pin.sym} 3620 1160 0 1 {name=l148 lab=vdd}
 T {M31 1/8 ng=1: 0.25 uA into the cascode bias replica} 3670 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1290 0 1 {name=l149 lab=vbnc}
 C {lab_pin.sym} 3620 1350 0 1 {name=l150 lab=vbx}
 C {lab_pin.sym} 3580 1320 0 0 {name=l151 lab=vbnc}
 C {lab_pin.sym} 3620 1320 0 1 {name=l152 lab=vss}
-T {M32 1/2 ng=1: cascode replica at 4x the M19 density, folding nodes 0.12 V ss_cold to 0.17 V ff_hot} 3670 1300 0 0 0.25 0.25 {}
+T {M32 1.5/2 ng=1: cascode replica at 3x the M19 density, folding nodes 0.12 V ss_cold to 0.16 V ff_hot} 3670 1300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1960 0 0 {name=M33 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1930 0 1 {name=l153 lab=vbx}
 C {lab_pin.sym} 3620 1990 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 3580 1960 0 0 {name=l155 lab=vbnc}
 C {lab_pin.sym} 3620 1960 0 1 {name=l156 lab=vss}
 T {M33 1/1 ng=1: cascode bias foot in triode, tracks the sink Vdsat over corners} 3670 1940 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3600 2120 0 0 {name=R5 w=0.5e-6 l=560e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 2090 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 3600 2150 0 1 {name=l158 lab=vcmref}
-T {R5 0.5/560: upper leg of the VDD divider, 0.5 uA: the CM reference does not scale with iota} 3650 2100 0 0 0.25 0.25 {}
+T {common-mode sense divider and CMFB bleed} 3500 2300 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 3600 2400 0 0 {name=R6 w=0.5e-6 l=407e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 2370 0 1 {name=l157 lab=cm}
+C {lab_pin.sym} 3600 2430 0 1 {name=l158 lab=cmd}
+T {R6 0.5/507: with R7, 4x R1||R2 from the centre tap to VSS: outputs at 1.25 VREF} 3650 2380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3600 2560 0 0 {name=R7 w=0.5e-6 l=407e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 2530 0 1 {name=l159 lab=cmd}
+C {lab_pin.sym} 3600 2590 0 1 {name=l160 lab=vss}
+T {R7 0.5/507: same as R6} 3650 2540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2720 0 0 {name=M34 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 2690 0 1 {name=l161 lab=cmfb}
+C {lab_pin.sym} 3580 2720 0 0 {name=l162 lab=vbl}
+C {lab_pin.sym} 3620 2750 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 3620 2720 0 1 {name=l164 lab=vss}
+T {M34 3/3 ng=3: 0.25 uA bleed: the pair runs at twice the diode current, halving the CM shift with code} 3660 2700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 2880 0 0 {name=M36 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 2850 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 3580 2880 0 0 {name=l166 lab=vbp}
+C {lab_pin.sym} 3620 2910 0 1 {name=l167 lab=vbl}
+C {lab_pin.sym} 3620 2880 0 1 {name=l168 lab=vdd}
+T {M36 1/8 ng=1: 0.25 uA into the bleed diode} 3660 2860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3040 0 0 {name=M35 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 3010 0 1 {name=l169 lab=vbl}
+C {lab_pin.sym} 3580 3040 0 0 {name=l170 lab=vbl}
+C {lab_pin.sym} 3620 3070 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 3620 3040 0 1 {name=l172 lab=vss}
+T {M35 3/3 ng=3: bleed diode, its Vgs clears its Vdsat at ff_hot} 3660 3020 0 0 0.25 0.25 {}

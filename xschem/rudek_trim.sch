@@ -28,27 +28,27 @@ T {unit diode: weak inversion near the OTA pair's density, gm*R_b set by ln(4)} 
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -600 0 0 {name=MREF2 l=4u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -630 0 1 {name=l5 lab=rs}
 C {lab_pin.sym} 500 -600 0 0 {name=l6 lab=pg}
-C {lab_pin.sym} 540 -570 0 1 {name=l7 lab=nb}
+C {lab_pin.sym} 540 -570 0 1 {name=l7 lab=xr2}
 C {lab_pin.sym} 540 -600 0 1 {name=l8 lab=rs}
-T {4x the unit, own well so R_b sets n*UT*ln4; 0.4 uA} 580 -560 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RB1 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {4x the unit, own well so R_b sets n*UT*ln4; 0.33 uA at tt} 580 -560 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RB1 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -630 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1000 -570 0 1 {name=l10 lab=rbl}
-T {R_b: rhigh like the OTA load, so gm tracks 1/R_b} 1060 -620 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1000 -480 0 0 {name=RB2 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {R_b: rhigh like the OTA load, so gm tracks 1/R_b; 40 um units set 0.33 uA at tt} 1060 -620 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1000 -480 0 0 {name=RB2 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -510 0 1 {name=l163 lab=rbl}
 C {lab_pin.sym} 1000 -450 0 1 {name=l164 lab=rs}
 T {R_b in four units: same value, 4x the area for matching} 1060 -500 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1300 -600 0 0 {name=RB3 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -600 0 0 {name=RB3 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -630 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1300 -570 0 1 {name=l166 lab=rbr}
 T {R_b unit, parallel leg} 1360 -620 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1300 -480 0 0 {name=RB4 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -480 0 0 {name=RB4 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -510 0 1 {name=l167 lab=rbr}
 C {lab_pin.sym} 1300 -450 0 1 {name=l168 lab=rs}
 T {R_b unit, parallel leg} 1360 -500 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -600 0 0 {name=MREF3 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -630 0 1 {name=l11 lab=pg}
+C {lab_pin.sym} 1580 -630 0 1 {name=l11 lab=xr3}
 C {lab_pin.sym} 1540 -600 0 0 {name=l12 lab=nb}
 C {lab_pin.sym} 1580 -570 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1580 -600 0 1 {name=l14 lab=vss}
@@ -80,48 +80,30 @@ C {lab_pin.sym} 1540 -340 0 0 {name=l28 lab=kick}
 C {lab_pin.sym} 1580 -310 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1580 -340 0 1 {name=l30 lab=vss}
 T {pulls pg down out of the zero state; long to limit the kick} 1620 -300 0 0 0.16 0.16 {}
-T {DAC gate and cascode bias} -60 -160 0 0 0.3 0.3 {}
+T {DAC gate} -60 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MSINK1 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -110 0 1 {name=l31 lab=pd}
+C {lab_pin.sym} 20 -110 0 1 {name=l31 lab=xs1}
 C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=nb}
 C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l34 lab=vss}
 T {copy of the reference current into the DAC diode, matched to MREF4} 60 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=2.28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -110 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 500 -80 0 0 {name=l36 lab=pd}
 C {lab_pin.sym} 540 -50 0 1 {name=l37 lab=pd}
 C {lab_pin.sym} 540 -80 0 1 {name=l38 lab=vdd}
-T {DAC diode: sets the unit, 51 units at code 16 fill the OTA current budget at tt} 580 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -80 0 0 {name=MSINK2 l=16u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -110 0 1 {name=l39 lab=vcas}
-C {lab_pin.sym} 1020 -80 0 0 {name=l40 lab=nb}
-C {lab_pin.sym} 1060 -50 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1060 -80 0 1 {name=l42 lab=vss}
-T {cascode bias current, 0.15 uA} 1100 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -80 0 0 {name=MVCAS l=32u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -110 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1540 -80 0 0 {name=l44 lab=vcas}
-C {lab_pin.sym} 1580 -50 0 1 {name=l45 lab=vcas}
-C {lab_pin.sym} 1580 -80 0 1 {name=l46 lab=vdd}
-T {long narrow diode: DAC drains ~0.19 V below vdd, headroom shared with MCAS} 1620 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -80 0 0 {name=MCAS l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 -110 0 1 {name=l47 lab=sum}
-C {lab_pin.sym} 2060 -80 0 0 {name=l48 lab=vcas}
-C {lab_pin.sym} 2100 -50 0 1 {name=l49 lab=itail}
-C {lab_pin.sym} 2100 -80 0 1 {name=l50 lab=vdd}
-T {shared cascode, weak inversion for headroom at itail ~0.8 V} 2140 -40 0 0 0.16 0.16 {}
+T {DAC diode: sets the unit, 64 units at code 16 give 7.8 uA at tt} 580 -40 0 0 0.16 0.16 {}
 T {DAC branches} -60 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MBASE l=8u w=35u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MBASE l=8u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} -20 180 0 0 {name=l52 lab=pd}
 C {lab_pin.sym} 20 210 0 1 {name=l53 lab=xb}
 C {lab_pin.sym} 20 180 0 1 {name=l54 lab=vdd}
-T {base 35 units: codes 2 to 29 span 0.73 to 1.26 of the tail at code 16} 60 220 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=MSWB l=0.5u w=35u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base 48 units: the tail spans 0.75 to 1.23 of code 16, as corners and mismatch need} 60 220 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=MSWB l=0.5u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 150 0 1 {name=l55 lab=xb}
 C {lab_pin.sym} 500 180 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 540 210 0 1 {name=l57 lab=sum}
+C {lab_pin.sym} 540 210 0 1 {name=l57 lab=itail}
 C {lab_pin.sym} 540 180 0 1 {name=l58 lab=vdd}
 T {always on, same drop as the switched branches} 580 220 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 180 0 0 {name=MBIT0 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -133,7 +115,7 @@ T {1 unit, one device so it mismatches as one} 1100 220 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 180 0 0 {name=MON0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 150 0 1 {name=l63 lab=xt0}
 C {lab_pin.sym} 1540 180 0 0 {name=l64 lab=t0_n}
-C {lab_pin.sym} 1580 210 0 1 {name=l65 lab=sum}
+C {lab_pin.sym} 1580 210 0 1 {name=l65 lab=itail}
 C {lab_pin.sym} 1580 180 0 1 {name=l66 lab=vdd}
 T {steer to the tail, width scales with current} 1620 220 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 180 0 0 {name=MDUMP0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -159,7 +141,7 @@ T {2 units, one device so it mismatches as one} 580 480 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=MON1 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 1 {name=l79 lab=xt1}
 C {lab_pin.sym} 1020 440 0 0 {name=l80 lab=t1_n}
-C {lab_pin.sym} 1060 470 0 1 {name=l81 lab=sum}
+C {lab_pin.sym} 1060 470 0 1 {name=l81 lab=itail}
 C {lab_pin.sym} 1060 440 0 1 {name=l82 lab=vdd}
 T {steer to the tail, width scales with current} 1100 480 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MDUMP1 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -185,7 +167,7 @@ T {4 units, one device so it mismatches as one} 60 740 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 700 0 0 {name=MON2 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 670 0 1 {name=l95 lab=xt2}
 C {lab_pin.sym} 500 700 0 0 {name=l96 lab=t2_n}
-C {lab_pin.sym} 540 730 0 1 {name=l97 lab=sum}
+C {lab_pin.sym} 540 730 0 1 {name=l97 lab=itail}
 C {lab_pin.sym} 540 700 0 1 {name=l98 lab=vdd}
 T {steer to the tail, width scales with current} 580 740 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 700 0 0 {name=MDUMP2 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -211,7 +193,7 @@ T {8 units, one device so it mismatches as one} 2660 740 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MON3 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l111 lab=xt3}
 C {lab_pin.sym} -20 960 0 0 {name=l112 lab=t3_n}
-C {lab_pin.sym} 20 990 0 1 {name=l113 lab=sum}
+C {lab_pin.sym} 20 990 0 1 {name=l113 lab=itail}
 C {lab_pin.sym} 20 960 0 1 {name=l114 lab=vdd}
 T {steer to the tail, width scales with current} 60 1000 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 960 0 0 {name=MDUMP3 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -237,7 +219,7 @@ T {16 units, one device so it mismatches as one} 2140 1000 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 960 0 0 {name=MON4 l=0.5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 930 0 1 {name=l127 lab=xt4}
 C {lab_pin.sym} 2580 960 0 0 {name=l128 lab=t4_n}
-C {lab_pin.sym} 2620 990 0 1 {name=l129 lab=sum}
+C {lab_pin.sym} 2620 990 0 1 {name=l129 lab=itail}
 C {lab_pin.sym} 2620 960 0 1 {name=l130 lab=vdd}
 T {steer to the tail, width scales with current} 2660 1000 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MDUMP4 l=0.5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -263,7 +245,7 @@ T {half unit: unit width at twice the length} 1620 1260 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1220 0 0 {name=MONH l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 1190 0 1 {name=l143 lab=xhalf}
 C {lab_pin.sym} 2060 1220 0 0 {name=l144 lab=half_n}
-C {lab_pin.sym} 2100 1250 0 1 {name=l145 lab=sum}
+C {lab_pin.sym} 2100 1250 0 1 {name=l145 lab=itail}
 C {lab_pin.sym} 2100 1220 0 1 {name=l146 lab=vdd}
 T {steer to the tail, width scales with current} 2140 1260 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1220 0 0 {name=MDUMPH l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -284,12 +266,76 @@ T {fixed outputs} -60 1660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1740 0 0 {name=MIOTA l=4u w=54u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1710 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} -20 1740 0 0 {name=l156 lab=pg}
-C {lab_pin.sym} 20 1770 0 1 {name=l157 lab=iota}
+C {lab_pin.sym} 20 1770 0 1 {name=l157 lab=xio}
 C {lab_pin.sym} 20 1740 0 1 {name=l158 lab=vdd}
-T {iota 1.0 uA = 2.5x the reference} 60 1780 0 0 0.16 0.16 {}
+T {iota 0.9 uA at tt, 2.7x the reference} 60 1780 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1740 0 0 {name=MICOMP l=4u w=27u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1710 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 500 1740 0 0 {name=l160 lab=pg}
-C {lab_pin.sym} 540 1770 0 1 {name=l161 lab=icomp}
+C {lab_pin.sym} 540 1770 0 1 {name=l161 lab=xic}
 C {lab_pin.sym} 540 1740 0 1 {name=l162 lab=vdd}
-T {icomp 0.5 uA = 1.25x the reference} 580 1780 0 0 0.16 0.16 {}
+T {icomp 0.45 uA at tt} 580 1780 0 0 0.16 0.16 {}
+T {reference cascodes} -60 1900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MPC2 l=4u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l169 lab=xr2}
+C {lab_pin.sym} -20 1980 0 0 {name=l170 lab=vpc}
+C {lab_pin.sym} 20 2010 0 1 {name=l171 lab=nb}
+C {lab_pin.sym} 20 1980 0 1 {name=l172 lab=xr2}
+T {fixes MREF2 Vds against VDD; own well, same density as MREF2} 60 2020 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MNC3 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1950 0 1 {name=l173 lab=pg}
+C {lab_pin.sym} 500 1980 0 0 {name=l174 lab=vnc}
+C {lab_pin.sym} 540 2010 0 1 {name=l175 lab=xr3}
+C {lab_pin.sym} 540 1980 0 1 {name=l176 lab=vss}
+T {fixes MREF3 Vds against VDD; 4x MREF3 density} 580 2020 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1980 0 0 {name=MNCS1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1950 0 1 {name=l177 lab=pd}
+C {lab_pin.sym} 1020 1980 0 0 {name=l178 lab=vnc}
+C {lab_pin.sym} 1060 2010 0 1 {name=l179 lab=xs1}
+C {lab_pin.sym} 1060 1980 0 1 {name=l180 lab=vss}
+T {fixes MSINK1 Vds, same as MNC3} 1100 2020 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1980 0 0 {name=MPCI l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1950 0 1 {name=l181 lab=xio}
+C {lab_pin.sym} 1540 1980 0 0 {name=l182 lab=vpc}
+C {lab_pin.sym} 1580 2010 0 1 {name=l183 lab=iota}
+C {lab_pin.sym} 1580 1980 0 1 {name=l184 lab=xio}
+T {iota cascode, low density for a small Vsg} 1620 2020 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1980 0 0 {name=MPCC l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1950 0 1 {name=l185 lab=xic}
+C {lab_pin.sym} 2060 1980 0 0 {name=l186 lab=vpc}
+C {lab_pin.sym} 2100 2010 0 1 {name=l187 lab=icomp}
+C {lab_pin.sym} 2100 1980 0 1 {name=l188 lab=xic}
+T {icomp cascode, as MPCI} 2140 2020 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MPNB l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} -20 2240 0 0 {name=l190 lab=pg}
+C {lab_pin.sym} 20 2270 0 1 {name=l191 lab=vnc}
+C {lab_pin.sym} 20 2240 0 1 {name=l192 lab=vdd}
+T {half the reference current into the vnc diode} 60 2280 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2240 0 0 {name=MNNB l=30u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2210 0 1 {name=l193 lab=vnc}
+C {lab_pin.sym} 500 2240 0 0 {name=l194 lab=vnc}
+C {lab_pin.sym} 540 2270 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 540 2240 0 1 {name=l196 lab=vss}
+T {vnc diode: long and narrow, so the NMOS mirrors keep about 0.1 V above Vdsat} 580 2280 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2240 0 0 {name=MNPB l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2210 0 1 {name=l197 lab=vpc}
+C {lab_pin.sym} 1020 2240 0 0 {name=l198 lab=nb}
+C {lab_pin.sym} 1060 2270 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 1060 2240 0 1 {name=l200 lab=vss}
+T {half the reference current into the vpc diode} 1100 2280 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2240 0 0 {name=MPPB l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2210 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1540 2240 0 0 {name=l202 lab=vpc}
+C {lab_pin.sym} 1580 2270 0 1 {name=l203 lab=vpc}
+C {lab_pin.sym} 1580 2240 0 1 {name=l204 lab=vdd}
+T {vpc diode: long and narrow, room for MREF2, MIOTA and MICOMP} 1620 2280 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -340 0 0 {name=MKICK2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -370 0 1 {name=l205 lab=vpc}
+C {lab_pin.sym} 2060 -340 0 0 {name=l206 lab=kick}
+C {lab_pin.sym} 2100 -310 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 2100 -340 0 1 {name=l208 lab=vss}
+T {pulls vpc down with the kick, so MPC2 conducts from the start} 2140 -300 0 0 0.16 0.16 {}
+T {The branches drain straight into the tail: a shared cascode cost 0.2 V at ff_hot and 1.08 V.
+They share one drain node, so their ratio holds, and their 8 um length keeps the tail
+within about 1 % from 1.08 V to 1.32 V.} -60 2480 0 0 0.16 0.16 {}
