@@ -62,7 +62,7 @@ standin: netlist rtl
 
 # Each block's shortest bench at the crossings of supply, temperature and passives.
 # Corners of one bench run in turn, because a bench keeps one run folder.
-CROSSINGS        := ss_cold_high ss_hot_low ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSINGS        := ss_cold_high ss_hot_low ff_hot_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES ?= filter ota_dc trim_dac trim_range inj_ratio gate_drift clk_phases comp_delay cmfb_loop startup noise psr
 JOBS             ?= 4
 crossings: netlist rtl

@@ -8,7 +8,8 @@
 * One channel on its own rail, choppers held straight, code 16
 * ----------------------------------------------------------------------------
 * Pin levels follow the copy's own rail, not the corner's vdd.
-.subckt rail_copy refhost params: rail=1.2
+.subckt rail_copy params: rail=1.2
+vrefhost refhost 0      0.3
 vsupply  supply  0      {rail}
 xrail    supply  vdd    vss     host_rail
 
@@ -47,13 +48,24 @@ cout     out     vss    10f
 .ends rail_copy
 
 * ----------------------------------------------------------------------------
-* Both ends of the supply from one host reference
+* Both ends of the supply
 * ----------------------------------------------------------------------------
-vrefhost refhost 0      0.3
-xlow     refhost  rail_copy  rail=1.08
-xhigh    refhost  rail_copy  rail=1.32
+xlow     rail_copy  rail=1.08
+xhigh    rail_copy  rail=1.32
+
+.option itl1=1000
 
 .control
+* the operating point must hold VREF and the output common mode
+op
+let vref_error = max(abs(v(xlow.vref) - 0.3), abs(v(xhigh.vref) - 0.3))
+let cm_low     = (v(xlow.xdut.outp) + v(xlow.xdut.outn)) / 2 - v(xlow.vref)
+let cm_high    = (v(xhigh.xdut.outp) + v(xhigh.xdut.outn)) / 2 - v(xhigh.vref)
+if (vref_error > 1m) | (abs(cm_low - 0.075) > 0.05) | (abs(cm_high - 0.075) > 0.05)
+  echo "gain_supply: false operating point, VREF off by $&vref_error V"
+  quit 1
+end
+
 ac lin 1 1k 1k
 let gain_low    = mag(v(xlow.xdut.outp) - v(xlow.xdut.outn))
 let gain_high   = mag(v(xhigh.xdut.outp) - v(xhigh.xdut.outn))

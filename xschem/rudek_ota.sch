@@ -31,25 +31,25 @@ C {lab_pin.sym} 20 -470 0 1 {name=l6 lab=itail}
 C {lab_pin.sym} -20 -440 0 0 {name=l7 lab=gn}
 C {lab_pin.sym} 20 -440 0 1 {name=l8 lab=itail}
 T {M2 30/1 ng=6: input pair, same as M1} 70 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3 l=3u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3 l=3u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l9 lab=fp}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -20 -280 0 0 {name=l11 lab=cmslow}
 C {lab_pin.sym} 20 -280 0 1 {name=l12 lab=vss}
-T {M3 54/3 ng=12: folding sink: 20x the CMFB diode, L 3 um so that the diode Vgs clears its Vdsat at ff_hot} 70 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M4 l=3u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3 27/3 ng=6: folding sink: 18x the CMFB diode, L 3 um; this density keeps the diode Vgs above its Vdsat at ff_hot} 70 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M4 l=3u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l13 lab=fn}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -20 -120 0 0 {name=l15 lab=cmslow}
 C {lab_pin.sym} 20 -120 0 1 {name=l16 lab=vss}
-T {M4 54/3 ng=12: folding sink, same as M3} 70 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5 l=3u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4 27/3 ng=6: folding sink, same as M3} 70 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l17 lab=fp}
 C {lab_pin.sym} 20 70 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -20 40 0 0 {name=l19 lab=cmfb}
 C {lab_pin.sym} 20 40 0 1 {name=l20 lab=vss}
-T {M5 6/3 ng=6: CMFB fast path: 2x the CMFB diode, L as M3} 70 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=3u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5 3/3 ng=3: CMFB fast path: 2x the CMFB diode, L as M3} 70 20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=fn}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=cmfb}
@@ -193,12 +193,12 @@ C {lab_pin.sym} 3620 -310 0 1 {name=l108 lab=ct}
 C {lab_pin.sym} 3580 -280 0 0 {name=l109 lab=vref}
 C {lab_pin.sym} 3620 -280 0 1 {name=l110 lab=ct}
 T {M23 4/1 ng=1: CMFB pair, same as M22, gate at VREF: no current into the pin} 3670 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -120 0 0 {name=M24 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -120 0 0 {name=M24 l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -150 0 1 {name=l111 lab=cmfb}
 C {lab_pin.sym} 3620 -90 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 3580 -120 0 0 {name=l113 lab=cmfb}
 C {lab_pin.sym} 3620 -120 0 1 {name=l114 lab=vss}
-T {M24 3/3 ng=3: CMFB diode: 0.25 uA at balance after the bleed, 1/20 of the sinks} 3670 -140 0 0 0.25 0.25 {}
+T {M24 1.5/3 ng=1: CMFB diode: 0.25 uA at balance after the bleed, 1/20 of the sinks} 3670 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 40 0 0 {name=M25 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 70 0 1 {name=l115 lab=vbx}
 C {lab_pin.sym} 3620 10 0 1 {name=l116 lab=vdd}
@@ -249,12 +249,12 @@ C {lab_pin.sym} 3620 1130 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 3580 1160 0 0 {name=l147 lab=vbp}
 C {lab_pin.sym} 3620 1160 0 1 {name=l148 lab=vdd}
 T {M31 1/8 ng=1: 0.25 uA into the cascode bias replica} 3670 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1290 0 1 {name=l149 lab=vbnc}
 C {lab_pin.sym} 3620 1350 0 1 {name=l150 lab=vbx}
 C {lab_pin.sym} 3580 1320 0 0 {name=l151 lab=vbnc}
 C {lab_pin.sym} 3620 1320 0 1 {name=l152 lab=vss}
-T {M32 1.5/2 ng=1: cascode replica at 3x the M19 density, folding nodes 0.12 V ss_cold to 0.16 V ff_hot} 3670 1300 0 0 0.25 0.25 {}
+T {M32 1.4/2 ng=1: cascode replica near 6x the M19 density: splits the folding-node room between M3 at code 31 and M19 at code 0 at ff_hot} 3670 1300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1960 0 0 {name=M33 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1930 0 1 {name=l153 lab=vbx}
 C {lab_pin.sym} 3620 1990 0 1 {name=l154 lab=vss}
@@ -265,26 +265,26 @@ T {common-mode sense divider and CMFB bleed} 3500 2300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 3600 2400 0 0 {name=R6 w=0.5e-6 l=407e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 2370 0 1 {name=l157 lab=cm}
 C {lab_pin.sym} 3600 2430 0 1 {name=l158 lab=cmd}
-T {R6 0.5/507: with R7, 4x R1||R2 from the centre tap to VSS: outputs at 1.25 VREF} 3650 2380 0 0 0.25 0.25 {}
+T {R6 0.5/407: with R7 from the centre tap to VSS, the tap sits at 0.76 of the output CM, so the outputs settle near VREF + 80 mV} 3650 2380 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 3600 2560 0 0 {name=R7 w=0.5e-6 l=407e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 2530 0 1 {name=l159 lab=cmd}
 C {lab_pin.sym} 3600 2590 0 1 {name=l160 lab=vss}
-T {R7 0.5/507: same as R6} 3650 2540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2720 0 0 {name=M34 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {R7 0.5/407: same as R6} 3650 2540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2720 0 0 {name=M34 l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 2690 0 1 {name=l161 lab=cmfb}
 C {lab_pin.sym} 3580 2720 0 0 {name=l162 lab=vbl}
 C {lab_pin.sym} 3620 2750 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 3620 2720 0 1 {name=l164 lab=vss}
-T {M34 3/3 ng=3: 0.25 uA bleed: the pair runs at twice the diode current, halving the CM shift with code} 3660 2700 0 0 0.25 0.25 {}
+T {M34 1.5/3 ng=1: 0.25 uA bleed: the pair runs at twice the diode current, halving the CM shift with code} 3660 2700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 2880 0 0 {name=M36 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 2850 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 3580 2880 0 0 {name=l166 lab=vbp}
 C {lab_pin.sym} 3620 2910 0 1 {name=l167 lab=vbl}
 C {lab_pin.sym} 3620 2880 0 1 {name=l168 lab=vdd}
 T {M36 1/8 ng=1: 0.25 uA into the bleed diode} 3660 2860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3040 0 0 {name=M35 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3040 0 0 {name=M35 l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 3010 0 1 {name=l169 lab=vbl}
 C {lab_pin.sym} 3580 3040 0 0 {name=l170 lab=vbl}
 C {lab_pin.sym} 3620 3070 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 3620 3040 0 1 {name=l172 lab=vss}
-T {M35 3/3 ng=3: bleed diode, its Vgs clears its Vdsat at ff_hot} 3660 3020 0 0 0.25 0.25 {}
+T {M35 1.5/3 ng=1: bleed diode, matches M34} 3660 3020 0 0 0.25 0.25 {}
