@@ -249,12 +249,12 @@ C {lab_pin.sym} 3620 1130 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 3580 1160 0 0 {name=l147 lab=vbp}
 C {lab_pin.sym} 3620 1160 0 1 {name=l148 lab=vdd}
 T {M31 1/8 ng=1: 0.25 uA into the cascode bias replica} 3670 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1290 0 1 {name=l149 lab=vbnc}
 C {lab_pin.sym} 3620 1350 0 1 {name=l150 lab=vbx}
 C {lab_pin.sym} 3580 1320 0 0 {name=l151 lab=vbnc}
 C {lab_pin.sym} 3620 1320 0 1 {name=l152 lab=vss}
-T {M32 1.4/2 ng=1: cascode replica near 6x the M19 density: splits the folding-node room between M3 at code 31 and M19 at code 0 at ff_hot} 3670 1300 0 0 0.25 0.25 {}
+T {M32 1.3/2 ng=1: cascode replica near 6x the M19 density: splits the folding-node room between M3 at code 31 and M19 at code 0 at ff_hot} 3670 1300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1960 0 0 {name=M33 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1930 0 1 {name=l153 lab=vbx}
 C {lab_pin.sym} 3620 1990 0 1 {name=l154 lab=vss}
