@@ -54,7 +54,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l21 lab=fn}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=cmfb}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vss}
-T {M6 6/3 ng=6: CMFB sink, same as M5} 70 180 0 0 0.25 0.25 {}
+T {M6 3/3 ng=3: CMFB sink, same as M5} 70 180 0 0 0.25 0.25 {}
 T {output chopper at the NMOS cascode drains} 800 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 1 {name=l25 lab=dp}
@@ -249,12 +249,12 @@ C {lab_pin.sym} 3620 1130 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 3580 1160 0 0 {name=l147 lab=vbp}
 C {lab_pin.sym} 3620 1160 0 1 {name=l148 lab=vdd}
 T {M31 1/8 ng=1: 0.25 uA into the cascode bias replica} 3670 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1320 0 0 {name=M32 l=2u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1290 0 1 {name=l149 lab=vbnc}
 C {lab_pin.sym} 3620 1350 0 1 {name=l150 lab=vbx}
 C {lab_pin.sym} 3580 1320 0 0 {name=l151 lab=vbnc}
 C {lab_pin.sym} 3620 1320 0 1 {name=l152 lab=vss}
-T {M32 1.3/2 ng=1: cascode replica near 6x the M19 density: splits the folding-node room between M3 at code 31 and M19 at code 0 at ff_hot} 3670 1300 0 0 0.25 0.25 {}
+T {M32 1/2 ng=1: cascode replica at 8x the M19 density: puts the folding-node room at ff_hot on M3, whose Vdsat rises with code} 3670 1300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1960 0 0 {name=M33 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1930 0 1 {name=l153 lab=vbx}
 C {lab_pin.sym} 3620 1990 0 1 {name=l154 lab=vss}
@@ -262,14 +262,14 @@ C {lab_pin.sym} 3580 1960 0 0 {name=l155 lab=vbnc}
 C {lab_pin.sym} 3620 1960 0 1 {name=l156 lab=vss}
 T {M33 1/1 ng=1: cascode bias foot in triode, tracks the sink Vdsat over corners} 3670 1940 0 0 0.25 0.25 {}
 T {common-mode sense divider and CMFB bleed} 3500 2300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 3600 2400 0 0 {name=R6 w=0.5e-6 l=407e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 2400 0 0 {name=R6 w=0.5e-6 l=386e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 2370 0 1 {name=l157 lab=cm}
 C {lab_pin.sym} 3600 2430 0 1 {name=l158 lab=cmd}
-T {R6 0.5/407: with R7 from the centre tap to VSS, the tap sits at 0.76 of the output CM, so the outputs settle near VREF + 80 mV} 3650 2380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3600 2560 0 0 {name=R7 w=0.5e-6 l=407e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {R6 0.5/386: R6 and R7 hold the centre tap at 0.75 of the output CM, so the outputs sit near VREF + 92 mV and M19 stays saturated at code 0 at ff_hot} 3650 2380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3600 2560 0 0 {name=R7 w=0.5e-6 l=386e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 2530 0 1 {name=l159 lab=cmd}
 C {lab_pin.sym} 3600 2590 0 1 {name=l160 lab=vss}
-T {R7 0.5/407: same as R6} 3650 2540 0 0 0.25 0.25 {}
+T {R7 0.5/386: same as R6} 3650 2540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2720 0 0 {name=M34 l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 2690 0 1 {name=l161 lab=cmfb}
 C {lab_pin.sym} 3580 2720 0 0 {name=l162 lab=vbl}
