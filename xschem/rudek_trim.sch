@@ -87,12 +87,12 @@ C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=nb}
 C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l34 lab=vss}
 T {copy of the reference current into the DAC diode, matched to MREF4} 60 -40 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=3.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -80 0 0 {name=MDIODE l=8u w=2.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -110 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 500 -80 0 0 {name=l36 lab=pd}
 C {lab_pin.sym} 540 -50 0 1 {name=l37 lab=pd}
 C {lab_pin.sym} 540 -80 0 1 {name=l38 lab=vdd}
-T {DAC diode: sets the unit, 64 units at code 16 give 7.8 uA at tt} 580 -40 0 0 0.16 0.16 {}
+T {DAC diode: sets the unit, 64 units at code 16 give 8.0 uA at tt} 580 -40 0 0 0.16 0.16 {}
 T {DAC branches} -60 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MBASE l=8u w=48u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l51 lab=vdd}
