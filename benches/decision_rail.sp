@@ -34,7 +34,7 @@ cout out vss 10f
 * F starts at VREF, so the filter needs no long settling. The idle pair's plates sit
 * between two open switches, and left free they stop the operating point at tt, so
 * they start at the common-mode target as if just sampled.
-.ic v(xdut.f)=0.3 v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
+.ic v(xdut.f)=0.3 v(xdut.xscf.topa)={vcm} v(xdut.xscf.bota)={vcm}
 
 .option method=gear reltol=1e-4
 .control

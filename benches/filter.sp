@@ -25,8 +25,8 @@ cout out vss 10f
 * open switches, together at the CMFB target and put the first clock
 * edge a quarter period in, where the chopped ripple crosses its mean. F itself still
 * takes six filter time constants, so the offset window ends at 200 us.
-.ic v(xdut.f)=0.3 v(xdut.outp)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.outn)={0.3 + (vdd - 0.3) * 51 / 611}
-+ v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
+.ic v(xdut.f)=0.3 v(xdut.outp)={vcm} v(xdut.outn)={vcm}
++ v(xdut.xscf.topa)={vcm} v(xdut.xscf.bota)={vcm}
 
 .option method=gear reltol=1e-4
 .control

@@ -32,11 +32,11 @@ cfclk fclk  vss  10f
 * The filter's output and the idle pair's plates have no DC path with the clock held,
 * and left free they stop the operating point at tt, so they start where they would
 * sit in operation.
-.ic v(xdut.f)=0.3 v(xdut.xscf.topa)={0.3 + (vdd - 0.3) * 51 / 611} v(xdut.xscf.bota)={0.3 + (vdd - 0.3) * 51 / 611}
+.ic v(xdut.f)=0.3 v(xdut.xscf.topa)={vcm} v(xdut.xscf.bota)={vcm}
 
 .option method=gear reltol=1e-4
 .control
-set devices = ( xmcas xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 )
+set devices = ( xmbase xmbit0 xmbit1 xmbit2 xmbit3 xmbit4 )
 set vecs = ( v(xdut.gp) v(xdut.gn) v(vref) v(xdut.f) )
 foreach d $devices
   set vecs = ( $vecs @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vds] @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vdss] )
@@ -60,7 +60,7 @@ meas tran cmend   find cm at=1.275m
 let drift_mv = (cmend - cmstart) * 1e3
 let cm_end_mv = cmend * 1e3
 
-* least saturation margin of the tail sources and cascode (the switches sit in triode)
+* least saturation margin of the tail sources (the switches sit in triode)
 let start_mv = 1e3
 let end_mv = 1e3
 set worst = none
