@@ -300,3 +300,53 @@ d473313, schematic). This is the clock-edge stop of entry 12, moved by the netli
 change. The power bench at ss_cold stopped the same way at 90.3 us and finished with the
 clock 1 ns and 2 ns later, and the decision bench on the 1 Ohm rail stopped at ss_cold at
 124.3 us as committed and at 5.58 us with the clock 1 ns and 2 ns later (commit 0af9afd).
+
+29. Reference current followed the supply
+-----------------------------------------
+The tail current at code 16 rose 8.7 % from 1.08 V to 1.32 V at tt, and the held gain
+6 %, because the reference's mirrors saw drain voltages that move with VDD: MREF3 at
+0.81 V against MREF4 at 0.23 V gave the mirror 14 % excess current at 1.08 V and 18 % at
+1.32 V, and the output mirror added 4.6 % (scratch operating points of commit b89cbfa).
+The reference, its output mirror and the OTA and comparator bias outputs are now
+cascoded, each cascode with its own small bias branch, and a second start-up pull-down
+on the PMOS cascode gate, because the cascoded loop stayed at 24 pA at ss_cold without
+it. The tail moves +0.9 % at tt and +1.1 % at ss_cold over the supply range. Without the
+mirror's excess the tail fell to 5.85 uA and the held gain to 84 V/V, so the R_b units
+went from 50 um to 40 um (commit 26026a5, schematic).
+
+30. Output common-mode target from the supply
+---------------------------------------------
+The CMFB compared the centre tap with a divider from VDD to VREF, so the target moved
+20 mV over the supply range. A current from the reference into an rhigh from VREF gave
+53, 86 and 124 mV above VREF at ss_cold, tt and ff_hot, and a width-ratioed CMFB pair
+54, 75 and 113 mV (scratch schematics, never committed): both follow the process and
+temperature far more than the supply. The CMFB pair now compares an rhigh divider of
+the centre tap with VREF itself, so the target is a resistor ratio times VREF and the
+VREF pin carries only gate leakage. A 0.25 uA bleed on the CMFB diode and a balanced
+pair at code 16 hold the common mode within about 15 mV from code 0 to 31, where it
+moved from 0.36 V to 0.45 V at ff_hot before; with the bleed the loop had 37.7 degrees
+at tt until its slow path went from 1 MOhm to 3 MOhm (commit c24d4f1, schematic).
+
+31. Bias out of headroom hot at 1.08 V
+--------------------------------------
+At ff, 85 C and 1.08 V the DAC's shared cascode sat 109 mV inside triode at code 31,
+because the DAC and its cascode needed 0.455 V where 0.427 V was left; it is gone, and
+the binary branches drain into the tail node, which they share. The weak-inversion CMFB
+diodes sat 7 to 20 mV below their saturation voltage there, so the whole NMOS sink
+family runs at twice the density with L = 3 um (commit f2473e1). With the choppers held
+a sample's offset pushes one output more than 75 mV below the common mode, and the
+trim range bench's step compressed where the sinks had 4 mV of room: over 30 samples at
+ff_hot the code for 100 V/V reached 37.1, 32.8 and 31.1 in three attempts that moved
+margin between the sinks and the cascodes and the base from 64 to 48 units. The tail at
+code 16 went up 4 %, and the codes lie within 10.2 to 28.3 (commit 305d151, schematic).
+The room is thin: the least OTA margin is 4.6 mV at ff_hot, and at ff, 85 C and 1.32 V
+it is -1.2 mV (``make crossings``). The headroom cost about 700 um2 of gate in the trim
+cell and 880 um of rhigh in the OTA, and no power: the OTA takes 13.14 uA at tt.
+
+32. Two copies in one operating point
+-------------------------------------
+The supply bench puts two channels on 1.08 V and 1.32 V rails in one deck. At ss, 85 C
+and 1.08 V both VREF pins settled at 0.177 V, each sinking 123 uA, with gains of 55 and
+51 V/V, while one copy alone converged right. The deck now allows 1000 iterations for
+the operating point and stops with a message when either VREF is off by more than 1 mV
+or either output common mode is more than 50 mV from its target (commit f2473e1).
