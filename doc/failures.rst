@@ -350,3 +350,11 @@ and 1.08 V both VREF pins settled at 0.177 V, each sinking 123 uA, with gains of
 51 V/V, while one copy alone converged right. The deck now allows 1000 iterations for
 the operating point and stops with a message when either VREF is off by more than 1 mV
 or either output common mode is more than 50 mV from its target (commit f2473e1).
+
+33. Channel start check on a floating node
+------------------------------------------
+A start-state check that also held F within 10 mV of zero stopped the ss_cold channel
+after its whole transient: with the supply off every switch on F is open, and the
+operating point put F at 31.6 mV, which the start-up wait charges away (commit 1e5b854,
+schematic). The channel bench checks the supply and VREF at the start and F only where
+it matters, at the end of the search and before DONE.
