@@ -11,13 +11,16 @@ Rudek self-calibrating recording channel
 Rudek amplifies a differential electrode signal by 100 V/V and hands it to the host
 as a ramp-compare conversion. The front end is a chopper-stabilised, fully differential
 folded-cascode OTA whose gain is gm·R/2, with an rhigh load R across its outputs and a
-common-mode loop that holds the outputs at VREF + 75 mV. A passive switched-capacitor
+common-mode loop that holds the outputs at an rhigh ratio of VREF, about VREF + 90 mV,
+with no current into the VREF pin. A passive switched-capacitor
 low-pass with four flying capacitors turns the differential output into one node F,
 held on a capacitor to VREF, with a corner of 6 kHz to 11 kHz over the corners. A
 continuous-time comparator trips when the host's RAMP crosses F.
 
 The tail current of the OTA comes from a constant-gm reference on an rhigh resistor, so
-gm follows 1/R of the same material as the load. What is left (mismatch, corner,
+gm follows 1/R of the same material as the load. The reference and its mirrors are
+cascoded, so the tail current moves about 1 % over the supply range and a trim taken at
+one supply holds at the other. What is left (mismatch, corner,
 temperature) is trimmed at every reset: a five-bit search sets the tail current until a
 1.5 mV input, injected through a 1:100 capacitive divider from RAMP - VREF, gives a
 150 mV step at F. The trimmed gain is therefore set by a capacitor ratio.
