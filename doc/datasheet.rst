@@ -316,43 +316,47 @@ about 0.6 % of it is not explained by the terms above.
 
 ``make crossings`` runs each block's shortest bench once, nominal, at five crossings
 that the specification's ranges allow beyond the three corners: slow and cold at
-1.32 V (ss_cold_high), slow and hot at 1.08 V (ss_hot_low), fast and hot at 1.08 V
-(ff_hot_low), and the passives against the transistors (ss_cold_bcs: ss at 1.08 V and
--20 C with bcs passives; ff_hot_wcs: ff at 1.32 V and 85 C with wcs passives). The
-corners are defined in ``benches/crossings.toml``. These runs are outside CI. They were
-made on commit e8887ec, except ``comp_delay``, ``startup`` and the ``filter`` runs at
-ff_hot_low, ss_cold_bcs and ff_hot_wcs, which had the comparator of commit eae679c
-(schematic).
+1.32 V (ss_cold_high), slow and hot at 1.08 V (ss_hot_low), fast and hot at 1.32 V
+(ff_hot_high, since ff_hot itself sits at 1.08 V), and the passives against the
+transistors (ss_cold_bcs: ss at 1.08 V and -20 C with bcs passives; ff_hot_wcs: ff at
+1.08 V and 85 C with wcs passives). The corners are defined in
+``benches/crossings.toml``. These runs are outside CI. They were made on commit 1e5b854
+with the bias of this landing (schematic).
 
 ======================================  =======  =======  =======  =======  =======  ======
 Figure (bench)                          ss_cold  ss_hot   ff_hot   ss_cold  ff_hot   Unit
-                                        _high    _low     _low     _bcs     _wcs
+                                        _high    _low     _high    _bcs     _wcs
 ======================================  =======  =======  =======  =======  =======  ======
-Least saturation margin (ota_dc)        22.6     -12.5    -56.8    22.8     -4.4     mV
-Least bias margin (ota_dc)              57.4     -71.0    -109.3   -2.1     32.1     mV
-Tail margin, code 31 (gate_drift)       57.4     -68.8    -111.1   1.0      134.0    mV
-OTA current at code 16 (ota_dc)         8.3      13.9     26.0     12.1     17.3     uA
-Code for 100 V/V (trim_range)           5.6      25.2     28.1     20.6     11.4
-Injector ratio error (inj_ratio)        0.125    0.099    -0.154   -0.068   0.058    %
-Dead time, least (clk_phases)           7.00     5.93     2.90     4.35     5.37     ns
-CMFB phase margin (cmfb_loop)           54.2     57.5     59.7     49.7     64.2     deg
-Input noise, 1 Hz to 5 kHz (noise)      2.35     2.79     2.32     2.16     2.58     uVrms
-Gain at code 16 (filter)                113.9    89.7     89.5     94.7     104.2    V/V
-Filter time constant (filter)           30.3     26.3     18.3     22.3     26.3     us
-Offset at F, zero input (filter)        1.78     2.38     1.76     1.53     2.01     mV
-Comparator delay (comp_delay)           0.80     0.66     0.37     0.56     0.51     us
-Decision 0.5 mV from RAMP (comp_delay)  right    right    wrong    right    wrong
-Reference start-up, 1 us ramp           9.5      7.8      5.7      7.4      6.9      us
+Least saturation margin (ota_dc)        20.3     12.3     -1.2     21.5     5.0      mV
+Least bias margin (ota_dc)              51.3     91.7     62.4     71.1     36.6     mV
+Output common mode (ota_dc)             390.2    392.4    392.4    396.1    392.2    mV
+Tail margin, code 31 (gate_drift)       469.4    184.8    438.3    185.3    276.5    mV
+OTA current at code 16 (ota_dc)         6.5      14.7     29.8     11.4     16.4     uA
+Code for 100 V/V (trim_range)           11.5     12.7     11.7     17.3     6.0
+Injector ratio error (inj_ratio)        0.142    0.081    -0.190   -0.078   0.052    %
+Dead time, least (clk_phases)           7.00     5.93     2.82     4.35     5.43     ns
+CMFB phase margin (cmfb_loop)           53.4     61.3     60.3     53.8     64.0     deg
+Input noise, 1 Hz to 5 kHz (noise)      2.45     2.67     2.15     2.12     2.54     uVrms
+Gain at code 16 (filter)                98.3     98.2     100.6    95.0     104.5    V/V
+Filter time constant (filter)           35.0     27.0     19.0     23.0     27.0     us
+Offset at F, zero input (filter)        2.05     1.93     2.06     1.96     2.02     mV
+Comparator delay (comp_delay)           0.43     0.33     0.22     0.28     0.32     us
+Decision 0.5 mV from RAMP (comp_delay)  right    right    right    right    right
+Reference start-up, 1 us ramp           58.3     10.3     6.5      33.8     8.7      us
 (startup)
 ======================================  =======  =======  =======  =======  =======  ======
 
-Hot at 1.08 V the design misses rows: the constant-gm reference raises every current
-with temperature while the supply is lowest, and the OTA, the trim sources and the tail
-leave saturation. The gain at code 16 still lies within the trim range there, but these
-cases stand on ``signoff/pending`` (``crossing_hot_low_headroom``) with the passive
-crossings (``crossing_passives``) and the offset at F (``crossing_f_offset``), and the
-decision near the threshold misses at both fast and hot crossings as at ff_hot. The
-supply rejection read 134 to 157 dB at these nominal runs, which carry no mismatch.
+The bias now holds every device in saturation hot at 1.08 V, where the previous bias
+left the OTA, the trim sources and the tail up to 111 mV inside triode. Two crossings
+still miss a row. At ff, 85 C and 1.32 V the least OTA margin is -1.2 mV: the folding
+sinks and the NMOS cascodes share about 15 mV of room hot, with the low output 75 mV
+under the common mode, and the OTA draws 29.8 uA there. At ss, -20 C and 1.32 V the
+filter time constant is 35.0 us against the 32.0 us for which the search windows are
+sized. The offset at F misses at every crossing, as at the corners, by the estimated
+plate loads. These cases stand on ``signoff/pending`` (``crossing_hot_high_headroom``,
+``crossing_tau`` and ``crossing_f_offset``). The supply rejection read 161 to 169 dB at
+these nominal runs, which carry no mismatch, and the budget rows of the OTA, reference
+and comparator currents, which the plan sets at typical, are not judged here.
 
 4.7 CPU time
 ~~~~~~~~~~~~
