@@ -24,50 +24,50 @@ five-bit successive-approximation search trims the OTA tail current until an inj
 ## Results
 
 The table gives the main figures of the whole run `signoff run signoff/rudek.toml` of
-commit da29889 in a clean clone (`.ci/run`, empty HOME), and, where this landing changed
-them, of nominal or sampled `signoff sim` runs and of the mismatch samples of the
-channel from the whole run of commit fa03a03; the column "Run" names the source. Every
-figure is from the schematic netlists (xschem leaves, estimated wire and plate loads);
-no block is drawn yet. Where a row takes mismatch samples, the range over them is given.
-Since da29889 the OTA's output chopper sits at the NMOS cascode drains and the
-comparator is new, so the rows of the older run that involve those blocks are stale
-until the next whole run.
+commit c5ed39f in a clean clone (`.ci/run` with an empty HOME, `CI=true`), which took
+63 minutes on 8 cores. It ended in SIGNOFF FAIL because the pending list was still that
+of the previous landing; the list was then rewritten from its report, so that every
+item that failed there is listed. Every figure is from the schematic netlists
+(xschem leaves, estimated wire and plate loads); no block is drawn yet. Where a row
+takes mismatch samples, the range over them is given. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.08 V, 85 C, passives bcs).
 
-| Figure (bench) | Specification | tt | ss_cold | ff_hot | Status | Run |
-|---|---|---|---|---|---|---|
-| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 98.05 to 99.16 | 98.81 to 99.04 | 97.02 to 97.51 | met | fa03a03 |
-| Selected code, samples (channel) | reported | 13, 14, 16 | 13, 14, 16 | 19, 20, 21 | | fa03a03 |
-| Search time from reset release (channel) | 1.5 ms on the model | 1.26 ms | 1.26 ms | 1.26 ms | recorded | fa03a03 |
-| F lag at the first decision (channel) | reported | 0.047 to 0.049 mV | 0.030 to 0.040 mV | 0.051 to 0.055 mV | | fa03a03 |
-| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | -3.2 to 22.6 | 12.8 to 20.3 | 24.3 to 29.4 (2 samples) | unmet | fa03a03 |
-| Comparator offset, 3 sigma of 30 samples (comp_offset) | at most 1 mV | 0.774 | 0.809 | 0.755 | met | aa91843 |
-| Comparator delay at 5 mV overdrive (comp_delay) | at most 1 us | 0.31 us | 0.43 us | 0.22 us | met | aa91843 |
-| Decision 0.5 mV from RAMP (comp_delay) | right way | right | right | right | met | aa91843 |
-| Conversion error at the input (power) | within 5 uV | 210 (f) | 34 | 50 | unmet | aa91843 |
-| One search decision (decision) | at most 250 us | 213.6 (f) | 135.4 | 83.2 | met | aa91843 |
-| Power while recording and converting (power) | at most 35 uW at tt | 22.7 | | | met | aa91843 |
-| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.26 | 98.98 | 97.24 | met | fa03a03 |
-| Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.36 | 2.48 | 2.26 | met | da29889 |
-| Supply rejection at 1 kHz, worst of 3 samples (psr) | at least 50 dB | 71.3 | 68.9 | 75.0 | met | da29889 |
-| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 3.28 | 3.00 | 3.44 | met | da29889 |
-| Filter time constant (filter) | at most 34.9 us | 22.3 | 30.3 | 18.3 | met | da29889 |
-| Offset at F, zero input (filter) | within 1.5 mV | 1.77 | 1.46 | 2.13 | unmet | da29889 |
-| Injector step against RAMP - VREF (inj_ratio) | 1/100 within 0.3 % | +0.009 % | +0.134 % | -0.163 % | met | 6db7ef1 |
-| Code for 100 V/V, 30 samples (trim_range) | codes 2 to 29 | 11.2 to 17.5 | 8.0 to 14.3 | 20.3 to 28.1 | met | da29889 |
-| CMFB phase margin (cmfb_loop) | at least 45 deg | 59.0 | 50.8 | 60.4 | met | da29889 |
-| Least OTA saturation margin, codes 0 to 31 (ota_dc) | at least 0 mV | 16.8 mV | 20.2 mV | 1.8 mV | met | da29889 |
-| Clock dead time (clk_phases) | 2 ns to 10 ns | 4.71 to 4.93 ns | 7.86 to 8.18 ns | 2.82 to 2.90 ns | met | da29889 |
+| Figure (bench) | Specification | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.59 | 98.62 | 98.59 | met |
+| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 97.59 to 98.43 | 98.33, 99.17 (a) | 97.46 to 98.73 | open (a) |
+| Trimmed gain, nominal, centred (channel) | 98 to 102 V/V | 98.59 | 98.62 | 98.59 | met |
+| Selected code, nominal; samples (channel) | reported | 12; 13, 13, 12 | 18; 21, 19 | 14; 14, 14, 14 | |
+| Search time from reset release (channel) | 1.5 ms on the model | 1.404 ms | 1.404 ms | 1.404 ms | recorded |
+| F at DONE against its recording level (channel) | within 0.5 mV | 0.006 mV | 0.051 mV | -0.002 mV | met |
+| Held gain from 1.08 V to 1.32 V, code 16 (gain_supply) | within 2 % | +1.14 % | +1.67 % | +0.89 % | met |
+| Code for 100 V/V, 30 samples (trim_range) | codes 2 to 29 | 5.5 to 13.2 | 7.3 to 18.0 | 10.2 to 28.3 | met |
+| Least OTA saturation margin, codes 0 to 31 (ota_dc) | at least 0 mV | 13.1 mV | 16.8 mV | 4.6 mV | met |
+| Least bias margin, codes 0 to 31 (ota_dc) | at least 0 mV | 88.3 mV | 47.0 mV | 62.3 mV | met |
+| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | 14.1 to 27.3 | 16.1 to 31.3 | 15.2 to 27.1 | unmet |
+| Offset at F, zero input (filter) | within 1.5 mV | 1.95 | 2.11 | 1.96 | unmet |
+| Filter time constant (filter) | at most 32.0 us | 27.0 | 35.0 | 19.0 | unmet |
+| One search decision (decision) | at most 250 us | 97.0 | 128.8 | 79.8 | met |
+| Conversion error at the input (power) | within 5 uV | 36.2 | 33.7 | 60.0 | unmet |
+| Power while recording and converting (power) | at most 35 uW at tt | 21.3 | | | met |
+| Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.31 | 2.50 | 2.19 | met |
+| Supply rejection at 1 kHz, 3 samples (psr) | at least 50 dB | 88.8 | 85.9 | 88.7 | met |
+| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 4.86 | 4.50 | (b) | |
+| CMFB phase margin (cmfb_loop) | at least 45 deg | 60.7 | 52.3 | 60.8 | met |
+| Reference start-up, 1 us supply ramp (startup) | at most 100 us | 11.1 | 70.1 | 6.8 | met |
+| Injector step against RAMP - VREF (inj_ratio) | 1/100 within 0.3 % | +0.005 % | +0.134 % | -0.189 % | met |
+| Clock dead time (clk_phases) | 2 ns to 10 ns | 4.71 to 4.93 ns | 7.86 to 8.18 ns | 2.90 to 3.08 ns | met |
 
-(f) In these runs the operating point failed and ngspice fell back to a transient one,
-which starts VREF low, so the figure is suspect (`signoff/pending`, `op_fallback`).
+(a) ngspice stopped the channel of ss_cold sample 1 at 1.69 ms with "timestep too
+small", after DONE, so that sample has no gain (`signoff/pending`, `rudek:spec:gain`).
+(b) ngspice stopped the ripple run at ff_hot at 14.3 us; the row is a stretch row.
 
-The samples of the trimmed gain now lie within 2.7 % of 100 V/V, against 93.70 to
-102.02 V/V before, because the residual offset at F fell from up to 92.6 uV to at most
-29.4 uV at the input (`doc/failures.rst`, entry 25). The whole run of commit fa03a03 was
-still running when this was written: its channel runs cost 34 to 41 CPU minutes each on
-a machine shared with other simulations, against 10 in the plan, so CI would not finish
-in its 120 minutes on a machine with 2 cores (`signoff/pending`, `channel_cpu`). The
-clean-clone run of commit 141d2e1 took 61 minutes on 8 cores and 440 CPU minutes.
+The bias of this landing holds every device in saturation at ff, 85 C and 1.08 V, and its
+cascoded reference keeps the held gain within 1.7 % over the supply range, against 4 % to
+8 % before. DONE now waits for F to settle, and the nominal trimmed gain lies within
+0.4 % of 98.6 V/V at every corner; the datasheet gives the measured terms that keep it
+below 100 V/V. The whole run took 63 minutes on 8 cores, with about 490 CPU minutes of
+simulation, and the datasheet gives the CPU time of each bench.
 
 Rows that are not met, and every part of the specification not built yet, are listed
 in `signoff/pending`.
@@ -75,8 +75,9 @@ in `signoff/pending`.
 ![Search and step at tt](doc/channel_tt.png)
 
 The figure shows F and the trim code through the whole-channel run at tt: the start-up
-wait, five decisions, DONE, recording at zero input and the 1 mV step. It was made by
-`make plots CORNER=tt` from the whole run of commit da29889.
+wait, in which F overshoots while VREF still rises behind its 100 nF, five decisions,
+the settling after CAL falls, DONE, and the 1 mV step. It was made by
+`make plots CORNER=tt` from the whole run of commit c5ed39f (schematic).
 
 ## Use
 
