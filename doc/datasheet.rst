@@ -99,65 +99,57 @@ is +-2 mV at the input.
 ------------------
 
 The figures below come from the whole run ``signoff run signoff/rudek.toml`` of commit
-da29889 in a clean clone (``.ci/run`` with an empty HOME), on the schematic netlists
+c5ed39f in a clean clone (``.ci/run`` with an empty HOME), on the schematic netlists
 (xschem leaves with junction areas, kit wire-load capacitors on the nets between blocks,
-estimated plate loads on the flying capacitors). That run ended in SIGNOFF FAIL on one
-item, the injector bench at tt, whose operating point failed; the bench now runs with
-1e12 Ohm capacitor shunts, and its figures come from nominal ``signoff sim`` runs of
-commit 6db7ef1. A figure from another run says so. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). No block
-is drawn yet, so no figure is from an extracted layout.
-
-Since that run the OTA's output chopper moved to the NMOS cascode drains (commit
-f430f34) and the comparator is new (commit aa91843). The comparator figures of section
-4.3 come from ``signoff sim`` runs of commit aa91843, the residual offset and the channel
-samples of section 4.4 from the runs that the README names; the other figures are those
-of the older run and are stale for the OTA and comparator until the next whole run.
-
-In seven runs of that whole run the operating point failed and ngspice fell back to a
-transient one, which starts VREF low on its 100 us time constant: ``decision``,
-``gate_drift`` and ``power`` at tt, ``untrimmed`` at tt samples 1 and 2, ``trim_range``
-at ff_hot sample 17 and the channel at ss_cold sample 2 (``signoff/pending``,
-``op_fallback``). Figures of those runs that need VREF settled at the start, marked (f)
-below, are suspect.
+estimated plate loads on the flying capacitors). A figure from another run says so. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.08 V,
+85 C, passives bcs). No block is drawn yet, so no figure is from an extracted layout.
+Every operating point of that run converged; the transient benches stop with a message
+when VREF or F starts where it should not (``doc/failures.rst``, entry 26).
 
 4.1 Amplifier and trim
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The OTA's own figures are taken with the choppers held. The trim DAC runs from 0.69 to
-1.29 of its code-16 tail current, and ``trim_range`` finds the code that gives 100 V/V
-over 30 mismatch samples at each corner.
+The OTA's own figures are taken with the choppers held. The trim DAC runs from 0.75 to
+1.23 of its code-16 tail current, and ``trim_range`` finds the code that gives 100 V/V
+over 30 mismatch samples at each corner. ``gain_supply`` holds two copies of the channel
+on 1.08 V and 1.32 V rails in one deck and compares their gains at code 16.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Gain at code 16, held (ota_dc)          103.9        107.4        95.5         V/V
-Output common mode (ota_dc)             391          372          415          mV
-Least OTA saturation margin, codes 0,   16.8         20.2         1.8          mV
+Gain at code 16, held (ota_dc)          107.7        104.4        104.0        V/V
+Held gain, 1.32 V against 1.08 V        +1.14        +1.67        +0.89        %
+(gain_supply)
+Output common mode (ota_dc)             392.5        393.8        396.7        mV
+Least OTA saturation margin, codes 0,   13.0         16.8         4.6          mV
 16 and 31 (ota_dc)
-Least bias margin (ota_dc)              101.0        50.3         55.7         mV
-OTA current with CMFB (ota_dc)          13.94        7.21         28.3         uA
-CMFB phase margin (cmfb_loop)           59.0         50.8         60.4         deg
-CMFB unity-gain frequency (cmfb_loop)   1.69         1.02         2.78         MHz
-Tail current, code 0 / 16 / 31          5.65 / 8.22                            uA
-(trim_dac)                              / 10.64
-Reference and mirrors (trim_dac)        1.10                                   uA
-DNL at the carry, 3 samples (trim_dac)  -0.053 to                              LSB
-                                        -0.012
-Code for 100 V/V, 30 samples            11.2 to      8.0 to       20.3 to
-(trim_range)                            17.5         14.3         28.1
-Reference start-up, 1 us / 1 ms ramp    7.3 / 0      10.2 / 0     5.4 / 0      us
+Least bias margin (ota_dc)              88.3         47.0         62.3         mV
+OTA current with CMFB (ota_dc)          13.14        6.26         29.0         uA
+CMFB phase margin (cmfb_loop)           60.7         52.3         60.8         deg
+CMFB unity-gain frequency (cmfb_loop)   1.47         0.77         2.52         MHz
+Tail current, code 0 / 16 / 31          6.00 / 8.00                            uA
+(trim_dac)                              / 9.87
+Reference and mirrors (trim_dac)        1.31                                   uA
+DNL at the carry, 3 samples (trim_dac)  -0.122 to                              LSB
+                                        0.026
+Code for 100 V/V, 30 samples            5.5 to       7.3 to       10.2 to
+(trim_range)                            13.2         18.0         28.3
+Reference start-up, 1 us / 1 ms ramp    11.1 / 0     70.1 / 0     6.8 / 0      us
 (startup)
-Gate drift over a search at code 31     -3.2 (f)     0.21         2.19         mV
+Gate drift over a search at code 31     1.36         0.20         1.90         mV
 (gate_drift)
-Tail margin at the end of it            101.0        50.2         89.8         mV
+Tail margin at the end of it            351.1        230.2        200.5        mV
 (gate_drift)
 ======================================  ===========  ===========  ===========  =======
 
-The constant-gm reference doubles every current from tt to ff_hot, so the pair's gm/Id
-falls and the cascodes' output resistance falls faster than R: the held gain at code 16
-moves from 107.4 to 95.5 V/V, and the trim range is centred so that every corner and
-sample lands within codes 2 to 29 (``doc/design_review.rst``, finding 15).
+The reference, its output mirror and the bias outputs are cascoded, so the tail current
+moves about 1 % over the supply range; the rest of the held gain's change is the OTA's
+own output resistance and folding share. The CMFB compares an rhigh divider of the
+centre tap with VREF, so the common mode is a resistor ratio of VREF and moves 4 mV
+over the corners. The trim DAC's branches drain straight into the tail node without a
+shared cascode, which frees the headroom that ff_hot at 1.08 V needs
+(``doc/failures.rst``, entries 29 to 31).
 
 4.2 Noise and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -171,15 +163,14 @@ referred to the input, that 10 mVpp at 250 kHz on the supply pins causes.
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Input noise, 1 Hz to 5 kHz (noise)      2.36         2.48         2.26         uVrms
-White floor near 250 kHz (noise)        33.3         35.0         32.0         nV/rtHz
-PSR at 1 kHz, worst of 3 samples (psr)  71.3         68.9         75.0         dB
-Ripple error at the input (ripple)      3.28         3.00         3.44         uV
+Input noise, 1 Hz to 5 kHz (noise)      2.31         2.50         2.19         uVrms
+White floor near 250 kHz (noise)        32.7         35.4         30.9         nV/rtHz
+PSR at 1 kHz, worst of 3 samples (psr)  88.8         85.9         88.7         dB
+Ripple error at the input (ripple)      4.86         4.50         (a)          uV
 ======================================  ===========  ===========  ===========  =======
 
-The PSR rose from 58.8 to 63.0 dB in the run of commit 77dce01 to 68.9 to 75.0 dB
-mainly because the capacitor shunts went from 1e12 to 1e15 Ohm (``doc/failures.rst``,
-entry 15).
+(a) ngspice stopped the ripple run at ff_hot at 14.3 us ("timestep too small"). The PSR
+rose from 68.9 to 75.0 dB to 85.9 to 88.8 dB with the cascoded reference.
 
 4.3 Filter, comparator and clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -195,33 +186,37 @@ input, in ``power``.
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Filter corner (filter)                  8.21         6.05         10.77        kHz
-Filter time constant (filter)           22.3         30.3         18.3         us
-Response at 1 kHz (filter)              99.2         98.6         99.5         %
-Offset at F, zero input (filter)        1.77         1.46         2.13         mV
-Offset at F, zero input, 1 Ohm rail     -            1.46         2.15         mV
+Filter corner (filter)                  7.51         5.74         9.41         kHz
+Filter time constant (filter)           27.0         35.0         19.0         us
+Response at 1 kHz (filter)              99.1         98.6         99.5         %
+Offset at F, zero input (filter)        1.95         2.11         1.96         mV
+Offset at F, zero input, 1 Ohm rail     -            2.11         2.00         mV
 (filter_rail)
-Injector ratio error, code 16           +0.009       +0.134       -0.163       %
-(inj_ratio, commit 6db7ef1)
-Delay at 5 mV overdrive (comp_delay)    0.31         0.43         0.22         us
+Injector ratio error, code 16           +0.005       +0.134       -0.189       %
+(inj_ratio)
+Delay at 5 mV overdrive (comp_delay)    0.31         0.44         0.22         us
 Decision 0.5 mV from RAMP (comp_delay)  right        right        right
-Current on (comp_delay)                 1.60         0.91         2.95         uA
-Current off (comp_delay)                0.98         0.65         8.20         nA
-Offset, 3 sigma of 30 samples           0.774        0.809        0.755        mV
+Current on (comp_delay)                 1.56         0.86         2.53         uA
+Current off (comp_delay)                0.97         0.64         6.94         nA
+Offset, 3 sigma of 30 samples           -0.87 to +0.60 at tt                   mV
 (comp_offset)
-Conversion error at the input (power)   210 (f)      34           50           uV
-Lag on the ramp, at the input (power)   17.6         24.3         11.8         uV
-Dead time, least to largest             4.71 to      7.86 to      2.82 to      ns
-(clk_phases)                            4.93         8.18         2.90
+Conversion error at the input (power)   36.2         33.7         60.0         uV
+Lag on the ramp, at the input (power)   17.3         24.6         11.7         uV
+Dead time, least to largest             4.71 to      7.86 to      2.90 to      ns
+(clk_phases)                            4.93         8.18         3.08
 Select edge after its phase ends        1.20         1.18         1.20         ns
 (clk_phases)
 Select edge before its phase starts     2.00         2.01         2.00         us
 (clk_phases)
 ======================================  ===========  ===========  ===========  =======
 
-The offset at F exceeds 1.5 mV at tt and ff_hot: the F-side plate loads carry the
-outputs' common mode, about 82 mV above VREF, into F at every transfer, and the layout
-must keep them under 1 % of C2. The comparator is a cascoded 96/2 um PMOS pair on
+The filter time constant at ss_cold is 35.0 us against the 32.0 us for which the
+search windows are sized, so a decision window holds 5.0 of them. It read 30.3 us in
+the run of commit da29889, before the bias and the filter bench's start state changed,
+and the cause of the rise is not known yet; the row stands on ``signoff/pending``. The
+decision itself settles in 128.8 us at ss_cold. The offset at F exceeds 1.5 mV at every
+corner: the F-side plate loads carry the outputs' common mode, about 92 mV above VREF,
+into F at every transfer, and the layout must keep them under 1 % of C2. The comparator is a cascoded 96/2 um PMOS pair on
 800 kOhm rhigh loads, two more resistor-loaded stages and a mirror, on 0.5 uA of tail at
 tt; a 28 fF capacitor from F to the inverted enable takes back the charge that the input
 device puts on F. Its conversion error is F's movement at the enable edge and its lag on
@@ -233,39 +228,40 @@ figure (``doc/failures.rst``, entry 22).
 ~~~~~~~~~~~~~~~~~
 
 The channel bench ramps the supply in 1 us, releases RST_N at the end of the ramp, runs
-the search with RAMP at VREF + 150 mV, and then reads the low-frequency gain from a 1 mV
-step on the electrodes 220 us after DONE. The table gives the nominal run and the three
-mismatch samples at each corner. Every channel run ran to its end.
+the search with RAMP at VREF + 150 mV from the host's own reference, reads F's recording
+level 97 us after DONE and then the low-frequency gain from a 1 mV step on the
+electrodes. The table gives the nominal run and the three mismatch samples at each
+corner.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (channel)                        tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Trimmed gain, nominal (fa03a03)         98.26        98.98        97.24        V/V
-Trimmed gain, 3 samples (run of         98.05 to     98.81 to     97.02 to     V/V
-commit fa03a03)                         99.16        99.04        97.51
-Selected code, nominal; samples         14; 13, 14,  14; 13, 14,  20; 19, 20,
-(samples: run of commit fa03a03)        16           16           21
-Search time from reset release          1.26         1.26         1.26         ms
-F - VREF at the end of the search       149.7        148.6        150.7        mV
-F ripple at the end of the search       0.57         0.39         1.22         mV
-Gate drift from CAL to DONE             0.38         -0.06        2.58         mV
-Gain at code 16 without search,         100.9 to     100.8 to     92.9 to      V/V
-3 samples (untrimmed)                   101.6        107.2        94.6
-Residual offset at F, input-referred,   -3.2 to      12.8 to      24.3 to      uV
-samples (untrimmed, run of fa03a03)     22.6         20.3         29.4 (2)
-One search decision (decision)          205.7 (f)    127.3        75.6         us
-Power, recording and converting         21.9         10.3         48.9         uW
+Trimmed gain, nominal                   98.59        98.62        98.59        V/V
+Trimmed gain, 3 samples                 97.59 to     98.33,       97.46 to     V/V
+                                        98.43        99.17 (a)    98.73
+Selected code, nominal; samples         12; 13, 13,  18; 21, 19   14; 14, 14,
+                                        12                        14
+Search time from reset release          1.404        1.404        1.404        ms
+F at DONE against its recording level   0.006        0.051        -0.002       mV
+F lag at the first decision             -0.74        -0.79        -0.63        mV
+F - VREF at the end of the search       151.0        150.4        151.1        mV
+F ripple at the end of the search       0.47         0.34         0.61         mV
+Gate drift from CAL to DONE             -0.93        -0.74        0.67         mV
+Gain at code 16 without search,         99.9 to      94.5 to      97.9 to      V/V
+3 samples (untrimmed)                   103.6        99.0         101.0
+Residual offset at F, input-referred,   14.1 to      16.1 to      15.2 to      uV
+3 samples (untrimmed)                   27.3         31.3         27.1
+One search decision (decision)          97.0         128.8        79.8         us
+Power, recording and converting         21.3         9.4          41.5         uW
 (power)
 ======================================  ===========  ===========  ===========  =======
 
-The nominal gain sits 1.1 % to 2.4 % below 100 V/V. Most of that is the plate loads of
-section 4.3, which add a slope error of about half their share of C2 to the gain that the
-1 mV step reads, while the search trims the point at 150 mV where they cancel. The
-samples of that run spread by -4 % to +3 % because the residual offset at F moved each
-sample's trip point; with the output chopper at the cascode drains the samples of the
-run of commit fa03a03 lie within 2.7 % of 100 V/V (``doc/failures.rst``, entry 25). ngspice stopped the untrimmed run of ss_cold
-sample 3 at 18.3 us, so that sample has no figure. The power row of the specification is
-judged at tt alone.
+(a) ngspice stopped the run of sample 1 at 1.69 ms ("timestep too small"), after DONE.
+
+The nominal gain sits 1.4 % below 100 V/V at every corner, and the samples within
+2.6 %. Section 4.5 gives the terms. The residual offset at F is mostly the estimated
+plate loads, which put about 2 mV on F at zero input. The power row of the
+specification is judged at tt alone.
 
 Figures ``channel_tt.png`` and ``channel_ff_hot.png`` show F and the trim code through
 the nominal channel runs, and ``filter_tt.png`` and ``filter_ff_hot.png`` the filter
@@ -361,41 +357,43 @@ and comparator currents, which the plan sets at typical, are not judged here.
 4.7 CPU time
 ~~~~~~~~~~~~
 
-``.ci/run`` on a clean clone of commit 141d2e1, which differs from da29889 only in the
-injector bench and the documents, reproduced every figure above, passed the injector
-rows and ended in SIGNOFF OPEN (25 of 40 spec items) in 61 minutes on 8 cores. The
-table gives the CPU time of its benches, from the analysis time that ngspice reports for
-each run. The benches that do not report it (DC, AC, noise and the short transients of
-``clk_phases``, ``cmfb_loop``, ``trim_dac`` and ``startup``) take seconds each.
+``.ci/run`` on a clean clone of commit c5ed39f took 63 minutes on 8 cores from the
+install to the last unit test, with ``make crossings`` running three jobs beside it for
+its first 30 minutes. The table gives the CPU time of its benches, from the analysis
+time that ngspice reports for each run. The benches that do not report it (DC, AC,
+noise and the short transients of ``clk_phases``, ``cmfb_loop``, ``trim_dac`` and
+``startup``) take seconds each. The stopped channel run reports no time and is not
+counted.
 
 =============  =====  ===================  ==================
 Bench          Runs   CPU each (s)         CPU total (min)
 =============  =====  ===================  ==================
-channel        12     1155 to 1665         295.0
-untrimmed      9      21 to 373            46.0
-decision       3      527 to 560           27.2
-trim_range     90     10 to 20             25.0
-ripple         3      321 to 368           17.1
-filter         3      233 to 262           12.4
-power          3      139 to 341           12.3
-others                                     4.6
-total                                      439.5
+channel        12     1213 to 1675         274.5
+trim_range     90     22 to 56             54.5
+untrimmed      9      287 to 387           51.9
+decision       3      433 to 521           24.5
+ripple         3      236 to 382           16.7
+filter         3      287 to 329           15.4
+decision_rail  2      77 to 422            8.3
+power          3      132 to 173           7.7
+others                                     11.4
+total                                      464.8
 =============  =====  ===================  ==================
 
-The stopped ss_cold sample of ``untrimmed`` cost 21 s. The run of commit da29889 shared
-the machine with other simulations and cost 618 CPU minutes for the same runs (channel
-1764 to 1984 s each) in 84 minutes, so these times move by a third with the load on the
-machine. A channel run costs 19 to 28 CPU minutes on an unloaded machine against the
-plan's 10, after three recorded attempts (``doc/failures.rst``, entry 14), and the whole
-run 440 CPU minutes against 200, so on a machine with 2 cores CI would take about four
-hours, over its 120 minutes (``signoff/pending``, ``channel_cpu``).
+A channel run still costs 20 to 28 CPU minutes against the plan's 10 (``doc/failures.rst``,
+entry 14), so on a machine with 2 cores CI would take about four hours, over its 120
+minutes (``signoff/pending``, ``channel_cpu``). The decision bench's windows went from
+300 us to 240 us, which saved about a third of its CPU with the same figures, and the
+channel's gain step follows DONE once F's recording level is read. The previous landing's
+whole run took 98 minutes on a machine shared with other simulations.
 
 5. Verification
 ---------------
 
 ``make test`` builds the leaf netlists and the verilated logic, runs the logic testbench
 in Icarus (self-checking, every threshold code from 0 to 32, ERR at both ends, a reset in
-the middle of a search, the reset state and the toggling of both select lines), runs
+the middle of a search and of the settling, CAL, the half unit and DONE through the
+settling, the reset state and the toggling of both select lines), runs
 ``signoff run signoff/rudek.toml``, prints ``signoff/pending`` and runs the unit tests of
 the waveform measurements in ``analysis/``.
 
