@@ -198,8 +198,8 @@ Delay at 5 mV overdrive (comp_delay)    0.31         0.44         0.22         u
 Decision 0.5 mV from RAMP (comp_delay)  right        right        right
 Current on (comp_delay)                 1.56         0.86         2.53         uA
 Current off (comp_delay)                0.97         0.64         6.94         nA
-Offset, 3 sigma of 30 samples           -0.87 to +0.60 at tt                   mV
-(comp_offset)
+Offset, 3 sigma of 30 samples           -0.87 to                               mV
+(comp_offset)                           +0.60
 Conversion error at the input (power)   36.2         33.7         60.0         uV
 Lag on the ramp, at the input (power)   17.3         24.6         11.7         uV
 Dead time, least to largest             4.71 to      7.86 to      2.90 to      ns
