@@ -289,7 +289,7 @@ Plate loads, slope at the 75 mV target         -0.86   -0.94    -0.82   +-1.0 re
 (filter_rail, F at 0 and 1.5 mV)                                        output offset
 Output common mode above its target at the     -0.18   +0.04    -0.28
 calibration level (gate_transfer)
-F offset without the plate loads (filter_rail) -0.23   -0.18    -0.26
+F offset without plate loads (filter_rail)     -0.23   -0.18    -0.26
 Electrodes recording against the injector in   -0.24   +0.25    -0.08   +-0.5 injector
 CAL (gate_transfer)
 Sum                                            -1.47   -0.80    -1.39
