@@ -358,3 +358,21 @@ after its whole transient: with the supply off every switch on F is open, and th
 operating point put F at 31.6 mV, which the start-up wait charges away (commit 1e5b854,
 schematic). The channel bench checks the supply and VREF at the start and F only where
 it matters, at the end of the search and before DONE.
+
+34. Filter time constant above the search window at ss_cold
+-----------------------------------------------------------
+The whole run of commit c5ed39f read the filter time constant at 35.0 us at ss_cold
+and 27.0 us at tt, against 30.3 us and 22.3 us in the run of commit da29889 and against
+the 32.0 us for which the 44-cycle windows are sized. The bias and the filter bench's
+start state both changed between the two runs, and which of them moved it is not known
+yet. The decision still settles in 128.8 us at ss_cold, and F at DONE lies within
+0.05 mV of its level, so the row stands on the pending list while its cause is found.
+
+35. Stops in the whole run of commit c5ed39f
+--------------------------------------------
+ngspice stopped three transients with "timestep too small": the channel of ss_cold
+sample 1 at 1.6908 ms, after DONE, the decision bench on the 1 Ohm rail at ss_cold at
+94.3 us, and the ripple bench at ff_hot at 14.3 us. Every other transient of the run,
+the eleven other channel runs included, ran to its end. The ripple deck printed a figure
+from its stopped run, which sign-off voided; the cause of the stops is the one of entry
+12.
