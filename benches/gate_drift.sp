@@ -42,7 +42,7 @@ foreach d $devices
   set vecs = ( $vecs @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vds] @n.xdut.xtrim.{$d}.nsg13_lv_pmos[vdss] )
 end
 save $vecs
-tran 1u 1.28m 0 2u
+tran 1u 1.42m 0 2u
 
 * A failed operating point falls back to a transient one, which starts VREF low behind
 * its 100 nF; such a run stops here instead of printing figures.
@@ -56,7 +56,7 @@ end
 * gate common mode against VREF from the start of CAL to the end of a full search
 let cm = (v(xdut.gp) + v(xdut.gn)) / 2 - v(vref)
 meas tran cmstart find cm at=15u
-meas tran cmend   find cm at=1.275m
+meas tran cmend   find cm at=1.415m
 let drift_mv = (cmend - cmstart) * 1e3
 let cm_end_mv = cmend * 1e3
 
@@ -67,7 +67,7 @@ set worst = none
 foreach d $devices
   let m = abs(@n.xdut.xtrim.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtrim.{$d}.nsg13_lv_pmos[vdss])
   meas tran mstart find m at=15u
-  meas tran mend   find m at=1.275m
+  meas tran mend   find m at=1.415m
   if mstart * 1e3 lt start_mv
     let start_mv = mstart * 1e3
   end

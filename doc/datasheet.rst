@@ -137,11 +137,15 @@ Code for 100 V/V, 30 samples            5.5 to       7.3 to       10.2 to
 (trim_range)                            13.2         18.0         28.3
 Reference start-up, 1 us / 1 ms ramp    11.1 / 0     70.1 / 0     6.8 / 0      us
 (startup)
-Gate drift over a search at code 31     1.36         0.20         1.90         mV
-(gate_drift)
-Tail margin at the end of it            351.1        230.2        200.5        mV
-(gate_drift)
+Gate drift over a search at code 31     1.51         0.23         2.11         mV
+(gate_drift, 1.42 ms, (b))
+Tail margin at the end of it            351.0        230.2        200.3        mV
+(gate_drift, (b))
 ======================================  ===========  ===========  ===========  =======
+
+(b) Nominal ``signoff sim`` runs of the bench that follows the 1.404 ms search, on the
+netlists of commit c5ed39f; the whole run's bench stopped at 1.28 ms, the end of the
+former search, and read 1.36, 0.20 and 1.90 mV.
 
 The reference, its output mirror and the bias outputs are cascoded, so the tail current
 moves about 1 % over the supply range; the rest of the held gain's change is the OTA's
