@@ -215,9 +215,9 @@ Select edge before its phase starts     2.00         2.01         2.00         u
 ======================================  ===========  ===========  ===========  =======
 
 The filter time constant at ss_cold is 35.0 us against the 32.0 us for which the
-search windows are sized, so a decision window holds 5.0 of them. It read 30.3 us in
-the run of commit da29889, before the bias and the filter bench's start state changed,
-and the cause of the rise is not known yet; the row stands on ``signoff/pending``. The
+search windows are sized, so a decision window holds 5.0 of them. The same bench with
+the previous OTA and trim schematics reads 31.0 us, so the new bias raised it, most
+likely through the OTA's output resistance; the row stands on ``signoff/pending``. The
 decision itself settles in 128.8 us at ss_cold. The offset at F exceeds 1.5 mV at every
 corner: the F-side plate loads carry the outputs' common mode, about 92 mV above VREF,
 into F at every transfer, and the layout must keep them under 1 % of C2. The comparator is a cascoded 96/2 um PMOS pair on

@@ -363,10 +363,13 @@ it matters, at the end of the search and before DONE.
 -----------------------------------------------------------
 The whole run of commit c5ed39f read the filter time constant at 35.0 us at ss_cold
 and 27.0 us at tt, against 30.3 us and 22.3 us in the run of commit da29889 and against
-the 32.0 us for which the 44-cycle windows are sized. The bias and the filter bench's
-start state both changed between the two runs, and which of them moved it is not known
-yet. The decision still settles in 128.8 us at ss_cold, and F at DONE lies within
-0.05 mV of its level, so the row stands on the pending list while its cause is found.
+the 32.0 us for which the 44-cycle windows are sized. The same filter bench with the
+OTA and trim schematics of commit f1eec2a reads 31.0 us at ss_cold (scratch ``signoff
+sim`` run on commit e955956), so the new bias moved it, most likely through the OTA's
+output resistance, which the longer sinks raise and which sits in series with the
+switched C2. The decision still settles in 128.8 us at ss_cold, and F at DONE lies within
+0.05 mV of its level, so the row stands on the pending list until the filter or the
+windows are resized.
 
 35. Stops in the whole run of commit c5ed39f
 --------------------------------------------
