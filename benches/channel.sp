@@ -109,8 +109,8 @@ meas tran cmend   avg gatecm from=$&window to=$&windowend
 let gate_drift_mv = (cmend - cmstart) * 1e3
 
 * F over the filter cycle before DONE against its recording level, read just before the step;
-* that level lies 2.6 filter time constants of ss_cold past DONE, so it takes in
-* more than 90% of what is left of F's fall at DONE
+* that window starts 57 us past DONE, over twice F's 26 us fall time constant at ss_cold,
+* so it takes in about 90% of what is left of F's fall at DONE
 if tdone gt step_time - 80u
   echo "search ended too late for the settled level"
   quit 1

@@ -4,8 +4,8 @@
 // ============================================================================
 
 // Cycles of the 4 us clock for a filter time constant of up to 32 us, the 30.3 us
-// measured at ss_cold with 5% left for bias changes. DONE rises 351 cycles (1.404 ms)
-// after reset release.
+// once measured at ss_cold with 5% left; the present bias reads 35.0 us there. DONE
+// rises 351 cycles (1.404 ms) after reset release.
 module rudek_cal #(
     parameter int START_CYCLES  = 64,   // VREF's 100 us rise: F lags the shrinking step under 1 mV
     parameter int BIT_CYCLES    = 44,   // 5.5 time constants, 0.4% of a trim step left

@@ -11,7 +11,7 @@ rsource  in   mid   1k
 xbuffer  out  mid   vdd vss  sg13g2_buf_1
 .ends drive
 
-* Start value of the outputs and the idle flying plates, the CMFB target VREF + 75 mV
+* Start value of the outputs and the idle flying plates, near the outputs' common mode
 .param vcm=0.375
 
 * ----------------------------------------------------------------------------
