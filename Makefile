@@ -50,15 +50,23 @@ channel: netlist rtl
 
 # The channel rows at ss_cold stand on the pending list because ngspice stops that
 # transient at one clock edge; this runs the same deck with the host clock DELAY later
-# than 0.8003 us. Its figures are a stand-in and are never a sign-off.
-DELAY ?= 0.80031u
+# than 0.8003 us, at CORNER, nominal (SAMPLES=0) or over the samples of the gain row
+# (SAMPLES=2 runs samples 1 and 2 of the same draw). Its figures are a stand-in and are
+# never a sign-off.
+DELAY   ?= 0.80031u
+CORNER  ?= ss_cold
+SAMPLES ?= 0
 standin: netlist rtl
 	@mkdir -p build/standin
 	sed 's/pulse(0 {vdd} 0.8003u /pulse(0 {vdd} $(DELAY) /' benches/channel.sp > build/standin/channel.sp
 	@grep -q 'pulse(0 {vdd} $(DELAY) ' build/standin/channel.sp || { echo "no host clock in benches/channel.sp"; exit 1; }
-	printf 'include = "signoff/rudek.toml"\n\n[[bench]]\nname    = "channel_standin"\ndeck    = "build/standin/channel.sp"\nminutes = 80\n' \
+	printf '%s\n' 'include = "signoff/rudek.toml"' '' '[[bench]]' 'name    = "channel_standin"' \
+	    'deck    = "build/standin/channel.sp"' 'minutes = 80' '' '[[spec]]' 'name    = "standin_gain"' \
+	    'about   = "Channel gain with the host clock moved (stand-in, reported)"' \
+	    'figure  = "channel_standin.gain"' 'samples = 3' 'unit    = "V/V"' 'stretch = true' \
 	    > build/standin/standin.toml
-	signoff sim build/standin/standin.toml channel_standin --corner ss_cold --samples 0
+	signoff sim build/standin/standin.toml channel_standin --corner $(CORNER) --samples $(SAMPLES) \
+	    --out build/standin/run
 
 # Each block's shortest bench at the crossings of supply, temperature and passives.
 # Corners of one bench run in turn, because a bench keeps one run folder.

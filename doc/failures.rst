@@ -368,8 +368,16 @@ OTA and trim schematics of commit f1eec2a reads 31.0 us at ss_cold (scratch ``si
 sim`` run on commit e955956), so the new bias moved it, most likely through the OTA's
 output resistance, which the longer sinks raise and which sits in series with the
 switched C2. The decision still settles in 128.8 us at ss_cold, and F at DONE lies within
-0.05 mV of its level, so the row stands on the pending list until the filter or the
-windows are resized.
+0.05 mV of its level.
+
+The figure moves in whole transfer periods: F changes only at each transfer, 4 us apart,
+and the row reads the first transfer after which F has made 63.2 % of its step, so 35.0 us
+meant a 63 % point between 31 and 35 us. C3 is now 0.70 pF instead of 0.80 pF: the filter bench reads
+31.0 us at ss_cold and at ss, -20 C and 1.32 V, and a single-pole fit to the transfer
+levels from 10 to 78 us after the step gives 26.0 us (scratch ``signoff sim`` runs of
+commit 6d06cd3 with the change, schematic). C3 at 0.62 pF read the same 31.0 us with a
+25.2 us fit, so it bought no whole period and would have moved the corner further from
+5 kHz; the corner at ss_cold moves from 5.74 to 5.96 kHz.
 
 35. Stops in the whole run of commit c5ed39f
 --------------------------------------------
@@ -379,3 +387,18 @@ sample 1 at 1.6908 ms, after DONE, the decision bench on the 1 Ohm rail at ss_co
 the eleven other channel runs included, ran to its end. The ripple deck printed a figure
 from its stopped run, which sign-off voided; the cause of the stops is the one of entry
 12.
+
+36. Channel of ss_cold sample 1 stopped after DONE
+--------------------------------------------------
+The whole run of commit c5ed39f stopped the channel of ss_cold sample 1 at 1.6908 ms,
+during the gain read-out after DONE, and the same deck stopped there again in a scratch
+run of commit 6d06cd3. The same sample and the next one were run with the host clock at
+0.8003, 0.8013 and 0.8023 us, with the trapezoidal method of the bench and with Gear
+(``signoff sim`` runs of commit 6d06cd3, ss_cold, schematic). Sample 1: trapezoidal
+stopped at 1.6908 ms and at 386.8 us (0.8023 us) and read 98.206 V/V at 0.8013 us; Gear
+read 98.212 V/V at 0.8003 us and stopped at 136.8 us at 0.8013 us. Sample 2 read 98.328
+and 98.330 V/V at 0.8023 us with the two methods. Neither method removes the stops, so
+the channel keeps the trapezoidal method and the gain row stands on the pending list
+under a ``tool:`` reason, with the stand-in's figure for sample 1 (``make standin
+SAMPLES=2 DELAY=0.8013u``). The gain that a run prints moves by 0.006 % between the two
+methods, so the stand-in's figure is not a method's artefact.

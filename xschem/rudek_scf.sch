@@ -149,10 +149,10 @@ C {lab_pin.sym} 620 710 0 1 {name=l77 lab=botd}
 C {lab_pin.sym} 620 680 0 1 {name=l78 lab=vss}
 T {as M4} 640 660 0 0 0.2 0.2 {}
 T {output hold against VREF} -400 820 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 880 0 0 {name=C5 model=cap_cmim w=23.04e-6 l=23.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 880 0 0 {name=C5 model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 850 0 0 {name=l79 lab=f}
 C {lab_pin.sym} -300 910 0 0 {name=l80 lab=vref}
-T {C3 0.8 pF: tau under 34.9 us at ss_cold from R*C1 + (R + 1/(2 fchop C2))*C3 plus a period of delay;
+T {C3 0.7 pF: tau at most 32 us at ss_cold (5.5 of them in a 44-cycle window) from R*C1 + (R + 1/(2 fchop C2))*C3 plus a period of delay;
 its bottom plate on VREF, so F follows VREF and ignores VSS bounce} -280 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -220 160 0 0 {name=C6 model=cparasitic C=3.75f spiceprefix=X}
 C {lab_pin.sym} -220 130 0 0 {name=l81 lab=topa}
