@@ -48,9 +48,9 @@ build/rtl/%.so:
 channel: netlist rtl
 	signoff sim signoff/rudek.toml channel --corner tt --samples 0
 
-# The channel rows at ss_cold stand on the pending list because ngspice stops that
-# transient at one clock edge; this runs the same deck with the host clock DELAY later
-# than 0.8003 us, at CORNER, nominal (SAMPLES=0) or over the samples of the gain row
+# ngspice stops a long transient now and then at one clock edge (doc/failures.rst, entries
+# 12, 28 and 36); this runs the channel deck with the host clock DELAY later than 0.8003 us,
+# at CORNER, nominal (SAMPLES=0) or over the samples of the gain row
 # (SAMPLES=2 runs samples 1 and 2 of the same draw). Its figures are a stand-in and are
 # never a sign-off.
 DELAY   ?= 0.80031u

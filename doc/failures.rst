@@ -396,9 +396,17 @@ run of commit 6d06cd3. The same sample and the next one were run with the host c
 0.8003, 0.8013 and 0.8023 us, with the trapezoidal method of the bench and with Gear
 (``signoff sim`` runs of commit 6d06cd3, ss_cold, schematic). Sample 1: trapezoidal
 stopped at 1.6908 ms and at 386.8 us (0.8023 us) and read 98.206 V/V at 0.8013 us; Gear
-read 98.212 V/V at 0.8003 us and stopped at 136.8 us at 0.8013 us. Sample 2 read 98.328
-and 98.330 V/V at 0.8023 us with the two methods. Neither method removes the stops, so
-the channel keeps the trapezoidal method and the gain row stands on the pending list
-under a ``tool:`` reason, with the stand-in's figure for sample 1 (``make standin
-SAMPLES=2 DELAY=0.8013u``). The gain that a run prints moves by 0.006 % between the two
-methods, so the stand-in's figure is not a method's artefact.
+read 98.212 V/V at 0.8003 us and stopped at 136.8 us (0.8013 us) and 494.8 us
+(0.8023 us): two of six runs of that sample finished. Sample 2 ran to its end in all six,
+98.328 to 98.331 V/V. Neither method removes the stops; they are numerical accidents at
+single clock edges that move with every change of the netlist, the host clock or the
+method. ``make standin SAMPLES=2 DELAY=0.8013u`` runs the deck with a moved clock as a
+stand-in. The gain of sample 2 moves by 0.003 % between the two methods at the same clock
+and by 0.003 % over its six runs, so the moved clock does not move the figure that the row
+reads.
+
+In the whole run of commit 86eef16, with C3 at 0.70 pF (entry 34), all twelve channel runs
+ran to their end with the trapezoidal method at the committed clock, ss_cold sample 1 at
+98.214 V/V, and the gain row is met. In the same run ngspice stopped the decision bench
+on the 1 Ohm rail at ss_cold at 170.3 us and the ripple bench at ff_hot at 218.3 us
+instead; those two stand on the pending list under a ``tool:`` reason.
