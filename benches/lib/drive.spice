@@ -102,13 +102,13 @@ xiota   iota    iota      vss       vss  sg13_lv_nmos  w=2u   l=4u  ng=1  m=1
 .ends trim_bias
 
 * ----------------------------------------------------------------------------
-* Filter output F for block benches: C3 and its return, tau near 40 us
+* Filter output F for block benches: C3 and its return, tau 27 us as at tt
 * ----------------------------------------------------------------------------
-* The return stands for the flying C2 at 250 kHz in series with the OTA's 2.5 MOhm
-* load: 28 MOhm of rhigh, so a charge that the comparator puts on F stays as long
-* as it would behind the real filter.
+* C3 as in rudek_scf (0.70 pF to VREF, here to the level), and a return of 38.6 MOhm
+* of rhigh that gives the filter's time constant at tt, so a charge that the comparator
+* puts on F moves it as much and stays as long as behind the real filter.
 .subckt filter_output f vss params: vf=0.45
 vlevel   level   0     {vf}
-xreturn  level   f     vss  rhigh     w=0.5e-6   l=9470e-6  m=1 b=0
-xhold    f       vss        cap_cmim  w=30.5e-6  l=30.5e-6  m=1
+xreturn  level   f     vss  rhigh     w=0.5e-6   l=13055e-6  m=1 b=0
+xhold    f       level      cap_cmim  w=21.55e-6 l=21.55e-6  m=1
 .ends filter_output
