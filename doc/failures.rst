@@ -410,3 +410,16 @@ ran to their end with the trapezoidal method at the committed clock, ss_cold sam
 98.214 V/V, and the gain row is met. In the same run ngspice stopped the decision bench
 on the 1 Ohm rail at ss_cold at 170.3 us and the ripple bench at ff_hot at 218.3 us
 instead; those two stand on the pending list under a ``tool:`` reason.
+
+37. Comparator benches behind a stale filter
+--------------------------------------------
+The comparator benches (``comp_delay``, ``comp_offset``) and the start-up bench took F
+from a kit equivalent of the first filter, 1.4 pF and 28 MOhm of rhigh, after C3 had gone
+to 0.8 pF and then 0.7 pF. The charge that the comparator puts on F moves it twice as far
+on the real C3. The equivalent is now C3's own 0.70 pF unit and 38.6 MOhm of rhigh, the
+filter's 27 us time constant at tt. With it the near decision at ff_hot, RAMP 0.5 mV
+above F, leaves RAMP 0.015 mV above F when the comparator is sampled, against 0.121 mV
+with the old equivalent: still right at every corner, with little room at ff_hot. The
+offset over 30 samples reads -0.863 to +0.601 mV (3 sigma) against -0.866 to +0.604 mV,
+and the reference start-up at ss_cold 58.8 us against 70.1 us (``signoff sim`` runs of
+commits 9fc1220 and f5f5cfb, schematic).
