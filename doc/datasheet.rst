@@ -99,7 +99,7 @@ is +-2 mV at the input.
 ------------------
 
 The figures below come from the whole run ``signoff run signoff/rudek.toml`` of commit
-c5ed39f in a clean clone (``.ci/run`` with an empty HOME), on the schematic netlists
+c74b0f4 in a clean clone (``.ci/run`` with an empty HOME), on the schematic netlists
 (xschem leaves with junction areas, kit wire-load capacitors on the nets between blocks,
 estimated plate loads on the flying capacitors). A figure from another run says so. The
 corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.08 V,
@@ -135,17 +135,16 @@ DNL at the carry, 3 samples (trim_dac)  -0.122 to                              L
                                         0.026
 Code for 100 V/V, 30 samples            5.5 to       7.3 to       10.2 to
 (trim_range)                            13.2         18.0         28.3
-Reference start-up, 1 us / 1 ms ramp    11.1 / 0     70.1 / 0     6.8 / 0      us
+Reference start-up, 1 us / 1 ms ramp    10.7 / 0     58.8 / 0     6.7 / 0      us
 (startup)
 Gate drift over a search at code 31     1.51         0.23         2.11         mV
-(gate_drift, 1.42 ms, (b))
+(gate_drift, 1.42 ms)
 Tail margin at the end of it            351.0        230.2        200.3        mV
-(gate_drift, (b))
+(gate_drift)
 ======================================  ===========  ===========  ===========  =======
 
-(b) Nominal ``signoff sim`` runs of the bench that follows the 1.404 ms search, on the
-netlists of commit c5ed39f; the whole run's bench stopped at 1.28 ms, the end of the
-former search, and read 1.36, 0.20 and 1.90 mV.
+The reference start-up at ss_cold moved from 70.1 to 58.8 us when the bench's F took
+C3's 0.70 pF in place of the first filter's 1.4 pF (``doc/failures.rst``, entry 37).
 
 The reference, its output mirror and the bias outputs are cascoded, so the tail current
 moves about 1 % over the supply range; the rest of the held gain's change is the OTA's
@@ -170,10 +169,10 @@ Figure (bench)                          tt           ss_cold      ff_hot       U
 Input noise, 1 Hz to 5 kHz (noise)      2.31         2.50         2.19         uVrms
 White floor near 250 kHz (noise)        32.7         35.4         30.9         nV/rtHz
 PSR at 1 kHz, worst of 3 samples (psr)  88.8         85.9         88.7         dB
-Ripple error at the input (ripple)      4.86         4.50         (a)          uV
+Ripple error at the input (ripple)      5.15         4.78         (a)          uV
 ======================================  ===========  ===========  ===========  =======
 
-(a) ngspice stopped the ripple run at ff_hot at 14.3 us ("timestep too small"). The PSR
+(a) ngspice stopped the ripple run at ff_hot at 218.3 us ("timestep too small"). The PSR
 rose from 68.9 to 75.0 dB to 85.9 to 88.8 dB with the cascoded reference.
 
 4.3 Filter, comparator and clock
@@ -183,28 +182,28 @@ The filter figures come from a 1 mV differential step at code 16. The offset at 
 VREF with zero input, with the estimated parasitic of 1.5 % of C2 from each F-side plate
 of the flying capacitors to VSS. The corner and the response come from the step's
 Fourier transform taken piece by piece. The comparator benches take F from a kit
-equivalent of the filter's output (1.4 pF and 28 MOhm of rhigh), and the conversion
-error is RAMP at the comparator's trip minus F before the conversion, referred to the
-input, in ``power``.
+equivalent of the filter's output (C3's 0.70 pF and 38.6 MOhm of rhigh, the filter's
+27 us time constant at tt), and the conversion error is RAMP at the comparator's trip
+minus F before the conversion, referred to the input, in ``power``.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Filter corner (filter)                  7.51         5.74         9.41         kHz
-Filter time constant (filter)           27.0         35.0         19.0         us
-Response at 1 kHz (filter)              99.1         98.6         99.5         %
+Filter corner (filter)                  7.85         5.96         9.90         kHz
+Filter time constant (filter)           27.0         31.0         19.0         us
+Response at 1 kHz (filter)              99.2         98.7         99.5         %
 Offset at F, zero input (filter)        1.95         2.11         1.96         mV
 Offset at F, zero input, 1 Ohm rail     -            2.11         2.00         mV
 (filter_rail)
-Injector ratio error, code 16           +0.005       +0.134       -0.189       %
+Injector ratio error, code 16           +0.004       +0.134       -0.189       %
 (inj_ratio)
 Delay at 5 mV overdrive (comp_delay)    0.31         0.44         0.22         us
 Decision 0.5 mV from RAMP (comp_delay)  right        right        right
 Current on (comp_delay)                 1.56         0.86         2.53         uA
-Current off (comp_delay)                0.97         0.64         6.94         nA
-Offset, 3 sigma of 30 samples           -0.87 to                               mV
+Current off (comp_delay)                1.00         0.66         6.95         nA
+Offset, 3 sigma of 30 samples           -0.86 to                               mV
 (comp_offset)                           +0.60
-Conversion error at the input (power)   36.2         33.7         60.0         uV
+Conversion error at the input (power)   37.2         34.5         61.1         uV
 Lag on the ramp, at the input (power)   17.3         24.6         11.7         uV
 Dead time, least to largest             4.71 to      7.86 to      2.90 to      ns
 (clk_phases)                            4.93         8.18         3.08
@@ -214,19 +213,18 @@ Select edge before its phase starts     2.00         2.01         2.00         u
 (clk_phases)
 ======================================  ===========  ===========  ===========  =======
 
-The filter time constant at ss_cold is 35.0 us against the 32.0 us for which the
-search windows are sized, so a decision window holds 5.0 of them. The same bench with
-the previous OTA and trim schematics reads 31.0 us, so the new bias raised it, most
-likely through the OTA's output resistance; the row stands on ``signoff/pending``. The
-decision itself settles in 128.8 us at ss_cold. The offset at F exceeds 1.5 mV at every
-corner: the F-side plate loads carry the outputs' common mode, about 92 mV above VREF,
-into F at every transfer, and the layout must keep them under 1 % of C2. The comparator is a cascoded 96/2 um PMOS pair on
-800 kOhm rhigh loads, two more resistor-loaded stages and a mirror, on 0.5 uA of tail at
-tt; a 28 fF capacitor from F to the inverted enable takes back the charge that the input
-device puts on F. Its conversion error is F's movement at the enable edge and its lag on
-the 5 mV/us ramp. A comparator within 2 uA cannot resolve in under 70 to 110 ns, 0.35 to
-0.55 mV at F on that ramp, so the 5 uV row stays on ``signoff/pending`` with its best
-figure (``doc/failures.rst``, entry 22).
+C3 is 0.70 pF, so that the filter time constant at ss_cold stays within the 32.0 us for
+which the search windows are sized (``doc/failures.rst``, entry 34). The figure moves in
+whole 4 us transfer periods, since F changes only at each transfer. The offset at F
+exceeds 1.5 mV at every corner: the F-side plate loads carry the outputs' common mode,
+about 92 mV above VREF, into F at every transfer, and the layout must keep them under 1
+% of C2. The comparator is a cascoded 96/2 um PMOS pair on 800 kOhm rhigh loads, two
+more resistor-loaded stages and a mirror, on 0.5 uA of tail at tt; a 28 fF capacitor
+from F to the inverted enable takes back the charge that the input device puts on F. Its
+conversion error is F's movement at the enable edge and its lag on the 5 mV/us ramp. A
+comparator within 2 uA cannot resolve in under 70 to 110 ns, 0.35 to 0.55 mV at F on
+that ramp, so the 5 uV row stays on ``signoff/pending`` with its best figure
+(``doc/failures.rst``, entry 22).
 
 4.4 Whole channel
 ~~~~~~~~~~~~~~~~~
@@ -240,27 +238,28 @@ corner.
 ======================================  ===========  ===========  ===========  =======
 Figure (channel)                        tt           ss_cold      ff_hot       Unit
 ======================================  ===========  ===========  ===========  =======
-Trimmed gain, nominal                   98.59        98.62        98.59        V/V
-Trimmed gain, 3 samples                 97.59 to     98.33,       97.46 to     V/V
-                                        98.43        99.17 (a)    98.73
-Selected code, nominal; samples         12; 13, 13,  18; 21, 19   14; 14, 14,
-                                        12                        14
+Trimmed gain, nominal                   98.59        98.63        98.60        V/V
+Trimmed gain, 3 samples                 97.60 to     98.21 to     97.46 to     V/V
+                                        98.43        99.18        98.74
+Selected code, nominal; samples         12; 13, 13,  18; 21, 21,  14; 14, 14,
+                                        12           19           14
 Search time from reset release          1.404        1.404        1.404        ms
-F at DONE against its recording level   0.006        0.051        -0.002       mV
-F lag at the first decision             -0.74        -0.79        -0.63        mV
+F at DONE against its recording level   0.004        0.036        0.006        mV
+F lag at the first decision             -0.73        -0.78        -0.62        mV
 F - VREF at the end of the search       151.0        150.4        151.1        mV
-F ripple at the end of the search       0.47         0.34         0.61         mV
+F ripple at the end of the search       0.51         0.37         0.65         mV
 Gate drift from CAL to DONE             -0.93        -0.74        0.67         mV
 Gain at code 16 without search,         99.9 to      94.5 to      97.9 to      V/V
 3 samples (untrimmed)                   103.6        99.0         101.0
 Residual offset at F, input-referred,   14.1 to      16.1 to      15.2 to      uV
-3 samples (untrimmed)                   27.3         31.3         27.1
-One search decision (decision)          97.0         128.8        79.8         us
+3 samples (untrimmed)                   27.3         31.4         27.1
+One search decision (decision)          93.0         124.2        76.3         us
 Power, recording and converting         21.3         9.4          41.5         uW
 (power)
 ======================================  ===========  ===========  ===========  =======
 
-(a) ngspice stopped the run of sample 1 at 1.69 ms ("timestep too small"), after DONE.
+Every channel run of the whole run ended; ss_cold sample 1, which stopped after DONE in
+the run of commit c5ed39f, read 98.21 V/V (``doc/failures.rst``, entry 36).
 
 The nominal gain sits 1.4 % below 100 V/V at every corner, and the samples within
 2.6 %. Section 4.5 gives the terms. The residual offset at F is mostly the estimated
@@ -321,7 +320,9 @@ that the specification's ranges allow beyond the three corners: slow and cold at
 transistors (ss_cold_bcs: ss at 1.08 V and -20 C with bcs passives; ff_hot_wcs: ff at
 1.08 V and 85 C with wcs passives). The corners are defined in
 ``benches/crossings.toml``. These runs are outside CI. They were made on commit 1e5b854
-with the bias of this landing (schematic).
+with the bias of this landing, and the filter, comparator delay and start-up benches again
+on commit c74b0f4, with C3 at 0.70 pF and the comparator benches' F behind it
+(schematic).
 
 ======================================  =======  =======  =======  =======  =======  ======
 Figure (bench)                          ss_cold  ss_hot   ff_hot   ss_cold  ff_hot   Unit
@@ -338,58 +339,62 @@ Dead time, least (clk_phases)           7.00     5.93     2.82     4.35     5.43
 CMFB phase margin (cmfb_loop)           53.4     61.3     60.3     53.8     64.0     deg
 Input noise, 1 Hz to 5 kHz (noise)      2.45     2.67     2.15     2.12     2.54     uVrms
 Gain at code 16 (filter)                98.3     98.2     100.6    95.0     104.5    V/V
-Filter time constant (filter)           35.0     27.0     19.0     23.0     27.0     us
-Offset at F, zero input (filter)        2.05     1.93     2.06     1.96     2.02     mV
-Comparator delay (comp_delay)           0.43     0.33     0.22     0.28     0.32     us
-Decision 0.5 mV from RAMP (comp_delay)  right    right    right    right    right
-Reference start-up, 1 us ramp           58.3     10.3     6.5      33.8     8.7      us
+Filter time constant (filter)           31.0     27.0     19.0     23.0     27.0     us
+Offset at F, zero input (filter)        2.05     1.93     2.07     1.96     2.02     mV
+Comparator delay (comp_delay)           0.43     0.33     0.22     0.28     0.33     us
+Decision 0.5 mV from RAMP (comp_delay)  right    right    wrong    right    right
+Reference start-up, 1 us ramp           52.1     10.1     6.5      28.1     8.7      us
 (startup)
 ======================================  =======  =======  =======  =======  =======  ======
 
 The bias now holds every device in saturation hot at 1.08 V, where the previous bias
-left the OTA, the trim sources and the tail up to 111 mV inside triode. Two crossings
-still miss a row. At ff, 85 C and 1.32 V the least OTA margin is -1.2 mV: the folding
-sinks and the NMOS cascodes share about 15 mV of room hot, with the low output 75 mV
-under the common mode, and the OTA draws 29.8 uA there. At ss, -20 C and 1.32 V the
-filter time constant is 35.0 us against the 32.0 us for which the search windows are
-sized. The offset at F misses at every crossing, as at the corners, by the estimated
-plate loads. These cases stand on ``signoff/pending`` (``crossing_hot_high_headroom``,
-``crossing_tau`` and ``crossing_f_offset``). The supply rejection read 161 to 169 dB at
-these nominal runs, which carry no mismatch, and the budget rows of the OTA, reference
-and comparator currents, which the plan sets at typical, are not judged here.
+left the OTA, the trim sources and the tail up to 111 mV inside triode. One crossing
+still misses two rows. At ff, 85 C and 1.32 V the least OTA margin is -1.2 mV: the
+folding sinks and the NMOS cascodes share about 15 mV of room hot, with the low output
+75 mV under the common mode, and the OTA draws 29.8 uA there. At the same crossing the
+comparator decides wrong 0.5 mV from RAMP: F, behind C3's 0.70 pF, moves up 0.6 mV
+through the bench's RAMP steps and sits 0.096 mV above RAMP when the comparator is
+sampled (``doc/failures.rst``, entry 38). The offset at F misses at every crossing, as
+at the corners, by the estimated plate loads. These cases stand on ``signoff/pending``
+(``crossing_hot_high_headroom``, ``crossing_comp_near`` and ``crossing_f_offset``). With
+C3 at 0.70 pF the filter time constant at ss, -20 C and 1.32 V is 31.0 us, within the
+32.0 us for which the search windows are sized (35.0 us with 0.8 pF). The supply
+rejection read 161 to 169 dB at these nominal runs, which carry no mismatch, and the
+budget rows of the OTA, reference and comparator currents, which the plan sets at
+typical, are not judged here.
 
 4.7 CPU time
 ~~~~~~~~~~~~
 
-``.ci/run`` on a clean clone of commit c5ed39f took 63 minutes on 8 cores from the
-install to the last unit test, with ``make crossings`` running three jobs beside it for
-its first 30 minutes. The table gives the CPU time of its benches, from the analysis
-time that ngspice reports for each run. The benches that do not report it (DC, AC,
-noise and the short transients of ``clk_phases``, ``cmfb_loop``, ``trim_dac`` and
-``startup``) take seconds each. The stopped channel run reports no time and is not
-counted.
+``.ci/run`` on a clean clone of commit c74b0f4 took 62 minutes on 8 cores from the
+install to the last unit test, on an otherwise idle machine. The table gives the CPU time
+of its benches, from the analysis time that ngspice reports for each run. The benches
+that do not report it (DC, AC, noise and the short transients of ``clk_phases``,
+``cmfb_loop``, ``trim_dac``, ``gain_supply`` and ``startup``) take seconds each. The
+stopped runs (``decision_rail`` at ss_cold, ``ripple`` at ff_hot) are counted up to their
+stop.
 
 =============  =====  ===================  ==================
 Bench          Runs   CPU each (s)         CPU total (min)
 =============  =====  ===================  ==================
-channel        12     1213 to 1675         274.5
-trim_range     90     22 to 56             54.5
-untrimmed      9      287 to 387           51.9
-decision       3      433 to 521           24.5
-ripple         3      236 to 382           16.7
-filter         3      287 to 329           15.4
-decision_rail  2      77 to 422            8.3
-power          3      132 to 173           7.7
-others                                     11.4
-total                                      464.8
+channel        12     1223 to 1452         271.3
+trim_range     90     25 to 50             57.8
+untrimmed      9      264 to 415           54.1
+decision       3      478 to 606           27.8
+ripple         3      318 to 396           18.4
+filter         3      309 to 362           16.8
+decision_rail  2      140 to 415           9.3
+power          3      148 to 208           8.6
+others                                     11.8
+total                                      476.0
 =============  =====  ===================  ==================
 
-A channel run still costs 20 to 28 CPU minutes against the plan's 10 (``doc/failures.rst``,
+A channel run still costs 20 to 24 CPU minutes against the plan's 10 (``doc/failures.rst``,
 entry 14), so on a machine with 2 cores CI would take about four hours, over its 120
 minutes (``signoff/pending``, ``channel_cpu``). The decision bench's windows went from
 300 us to 240 us, which saved about a third of its CPU with the same figures, and the
-channel's gain step follows DONE once F's recording level is read. The previous landing's
-whole run took 98 minutes on a machine shared with other simulations.
+channel's gain step follows DONE once F's recording level is read. CI took 98 minutes, on
+a machine shared with other simulations, at the landing before the present bias.
 
 5. Verification
 ---------------

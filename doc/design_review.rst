@@ -396,8 +396,8 @@ supply. The findings continue the numbering above.
      - major
      - ff_hot moved to 1.08 V. The DAC's shared cascode is gone, the NMOS sink family
        runs at twice the density, and the common mode moves far less with the code.
-     - Whole run of commit c5ed39f at the new ff_hot (schematic): ``main`` 98.59 V/V,
-       ``gain`` samples 97.46 to 98.73, ``psr``, ``noise``, ``decision``,
+     - Whole run of commit c74b0f4 at the new ff_hot (schematic): ``main`` 98.60 V/V,
+       ``gain`` samples 97.46 to 98.74, ``psr``, ``noise``, ``decision``,
        ``cmfb_stability`` and ``bias_startup`` met; ``review_sat_margin`` 13.0, 16.8 and
        4.6 mV, ``review_bias_margin`` 88.3, 47.0 and 62.3 mV, ``review_trim_range``
        5.5 to 28.3 over 90 samples, all met at every corner. At ff, 85 C and 1.32 V
@@ -411,7 +411,7 @@ supply. The findings continue the numbering above.
        divider of the centre tap with VREF itself.
      - ``review_gain_supply`` (``gain_supply``, two copies on 1.08 V and 1.32 V rails in
        one deck): +1.14, +1.67 and +0.89 % at tt, ss_cold and ff_hot against 2 %, met
-       (whole run of commit c5ed39f).
+       (whole run of commit c74b0f4).
    * - 30
      - DONE rose on the edge that ended CAL, while F still sat 150 mV above its
        recording level.
@@ -419,18 +419,20 @@ supply. The findings continue the numbering above.
      - A settling state of 56 cycles before DONE; windows of 44 cycles, both sized for
        a filter time constant of 32 us.
      - The logic testbench checks the settling state (failures = 0). ``review_f_done``
-       (``channel``): 0.006, 0.051 and -0.002 mV against 0.5 mV, met; DONE at 1.404 ms,
+       (``channel``): 0.004, 0.036 and 0.006 mV against 0.5 mV, met; DONE at 1.404 ms,
        within the specification's 1.5 ms and over the plan's 1.3 ms, because a shorter
        start-up wait lets VREF's rise bias the first decision (``doc/failures.rst``,
-       entry 27). ``review_tau`` reads 35.0 us at ss_cold against 32.0 us, listed.
+       entry 27). ``review_tau`` read 35.0 us at ss_cold against 32.0 us with C3 at
+       0.8 pF; with 0.70 pF 27.0, 31.0 and 19.0 us, met (whole run of commit c74b0f4,
+       ``doc/failures.rst``, entry 34).
    * - 31
      - The trimmed gain sat low at every corner, 97.2 to 99.2 V/V, never above 100.
      - major
      - Each term measured (datasheet, section 4.5). The plate loads' slope dominates;
        its fix (a common-mode target at VREF, or plate loads under 0.2 % of C2 in the
        layout) is not in this landing.
-     - ``review_gain_centre`` (nominal ``channel``): 98.59, 98.62 and 98.59 V/V against
-       98 to 102 V/V, met (whole run of commit c5ed39f); the systematic terms stay
+     - ``review_gain_centre`` (nominal ``channel``): 98.59, 98.63 and 98.60 V/V against
+       98 to 102 V/V, met (whole run of commit c74b0f4); the systematic terms stay
        listed (``gain_centre_terms``).
    * - 32
      - RAMP followed the chip's VREF pin in the benches, which the common-mode divider
@@ -438,17 +440,17 @@ supply. The findings continue the numbering above.
      - minor
      - Every bench drives RAMP from the host's own reference source, ahead of its
        1 kOhm. The common-mode target no longer draws current from the pin.
-     - ``review_c3_to_vref`` (``channel``): F lags -0.74, -0.79 and -0.63 mV at the first
-       decision against RAMP from the host's source (whole run of commit c5ed39f).
-       ``review_conversion``: 36.2, 33.7 and 60.0 uV, listed with its best figure.
+     - ``review_c3_to_vref`` (``channel``): F lags -0.73, -0.78 and -0.62 mV at the first
+       decision against RAMP from the host's source (whole run of commit c74b0f4).
+       ``review_conversion``: 37.2, 34.5 and 61.1 uV, listed with its best figure.
    * - 33
      - The operating point failed at tt in the decision, power and gate drift benches
        and fell back to a transient one, which starts VREF low.
      - major
      - The idle flying plates, which have no DC path, start at the common mode; every
        transient bench stops with a message when VREF or F starts wrong.
-     - Every operating point of the whole run of commit c5ed39f converged. ``decision``
-       at tt 97.0 us and ``power`` 21.3 uW, against 205.7 us and 21.9 uW from the runs
+     - Every operating point of the whole run of commit c74b0f4 converged. ``decision``
+       at tt 93.0 us and ``power`` 21.3 uW, against 205.7 us and 21.9 uW from the runs
        that fell back (``doc/failures.rst``, entry 26).
    * - 34
      - A channel run costs 19 to 41 CPU minutes and a whole run 440 to 628, 61 to 98
@@ -456,8 +458,8 @@ supply. The findings continue the numbering above.
      - major
      - Decision windows of the decision bench from 300 us to 240 us; the channel's gain
        step follows DONE once the settled level is read.
-     - The whole run of commit c5ed39f took 63 minutes on 8 cores and 465 CPU minutes of
-       reported analysis (datasheet, section 4.7). A channel run still costs 20 to 28 CPU
+     - The whole run of commit c74b0f4 took 62 minutes on 8 cores and 476 CPU minutes of
+       reported analysis (datasheet, section 4.7). A channel run still costs 20 to 24 CPU
        minutes, listed (``channel_cpu``).
    * - 35
      - The datasheet told the host to capture the falling edge of OUT, which rises when

@@ -423,3 +423,14 @@ with the old equivalent: still right at every corner, with little room at ff_hot
 offset over 30 samples reads -0.863 to +0.601 mV (3 sigma) against -0.866 to +0.604 mV,
 and the reference start-up at ss_cold 58.8 us against 70.1 us (``signoff sim`` runs of
 commits 9fc1220 and f5f5cfb, schematic).
+
+38. Near decision wrong at ff, 85 C and 1.32 V
+----------------------------------------------
+With F behind C3's own 0.70 pF (entry 37), ``make crossings`` found the near decision of
+``comp_delay`` wrong at ff, 85 C and 1.32 V: RAMP was set 0.5 mV above F, but by the
+time the comparator was sampled F had moved up by 0.6 mV and sat 0.096 mV above RAMP
+(nominal run of commit c74b0f4, schematic). F moved 0.64 mV peak to peak through the
+bench's RAMP steps, which reach F through the input device's capacitance and leave with
+the filter's 27 us time constant. The comparator draws 3.0 uA there against its 2 uA
+budget at typical. The comparator is not changed in this landing; the case is listed
+(``crossing_comp_near``).

@@ -24,49 +24,50 @@ five-bit successive-approximation search trims the OTA tail current until an inj
 ## Results
 
 The table gives the main figures of the whole run `signoff run signoff/rudek.toml` of
-commit c5ed39f in a clean clone (`.ci/run` with an empty HOME, `CI=true`), which took
-63 minutes on 8 cores. It ended in SIGNOFF FAIL because the pending list was still that
-of the previous landing; the list was then rewritten from its report, so that every
-item that failed there is listed. Every figure is from the schematic netlists
+commit c74b0f4 in a clean clone (`.ci/run` with an empty HOME, `CI=true`), which took
+62 minutes on 8 cores and ended in SIGNOFF OPEN, with every item that failed listed in
+`signoff/pending`. Every figure is from the schematic netlists
 (xschem leaves, estimated wire and plate loads); no block is drawn yet. Where a row
 takes mismatch samples, the range over them is given. The corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.08 V, 85 C, passives bcs).
 
 | Figure (bench) | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.59 | 98.62 | 98.59 | met |
-| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 97.59 to 98.43 | 98.33, 99.17 (a) | 97.46 to 98.73 | open (a) |
-| Trimmed gain, nominal, centred (channel) | 98 to 102 V/V | 98.59 | 98.62 | 98.59 | met |
-| Selected code, nominal; samples (channel) | reported | 12; 13, 13, 12 | 18; 21, 19 | 14; 14, 14, 14 | |
+| Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.59 | 98.63 | 98.60 | met |
+| Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 97.60 to 98.43 | 98.21 to 99.18 | 97.46 to 98.74 | met |
+| Trimmed gain, nominal, centred (channel) | 98 to 102 V/V | 98.59 | 98.63 | 98.60 | met |
+| Selected code, nominal; samples (channel) | reported | 12; 13, 13, 12 | 18; 21, 21, 19 | 14; 14, 14, 14 | |
 | Search time from reset release (channel) | 1.5 ms on the model | 1.404 ms | 1.404 ms | 1.404 ms | recorded |
-| F at DONE against its recording level (channel) | within 0.5 mV | 0.006 mV | 0.051 mV | -0.002 mV | met |
+| F at DONE against its recording level (channel) | within 0.5 mV | 0.004 mV | 0.036 mV | 0.006 mV | met |
 | Held gain from 1.08 V to 1.32 V, code 16 (gain_supply) | within 2 % | +1.14 % | +1.67 % | +0.89 % | met |
 | Code for 100 V/V, 30 samples (trim_range) | codes 2 to 29 | 5.5 to 13.2 | 7.3 to 18.0 | 10.2 to 28.3 | met |
 | Least OTA saturation margin, codes 0 to 31 (ota_dc) | at least 0 mV | 13.1 mV | 16.8 mV | 4.6 mV | met |
 | Least bias margin, codes 0 to 31 (ota_dc) | at least 0 mV | 88.3 mV | 47.0 mV | 62.3 mV | met |
-| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | 14.1 to 27.3 | 16.1 to 31.3 | 15.2 to 27.1 | unmet |
+| Residual offset at F, input-referred, 3 samples (untrimmed) | within 15 uV | 14.1 to 27.3 | 16.1 to 31.4 | 15.2 to 27.1 | unmet |
 | Offset at F, zero input (filter) | within 1.5 mV | 1.95 | 2.11 | 1.96 | unmet |
-| Filter time constant (filter) | at most 32.0 us | 27.0 | 35.0 | 19.0 | unmet |
-| One search decision (decision) | at most 250 us | 97.0 | 128.8 | 79.8 | met |
-| Conversion error at the input (power) | within 5 uV | 36.2 | 33.7 | 60.0 | unmet |
+| Filter time constant (filter) | at most 32.0 us | 27.0 | 31.0 | 19.0 | met |
+| One search decision (decision) | at most 250 us | 93.0 | 124.2 | 76.3 | met |
+| Conversion error at the input (power) | within 5 uV | 37.2 | 34.5 | 61.1 | unmet |
 | Power while recording and converting (power) | at most 35 uW at tt | 21.3 | | | met |
 | Input-referred noise, 1 Hz to 5 kHz (noise, estimate) | at most 8 uVrms | 2.31 | 2.50 | 2.19 | met |
 | Supply rejection at 1 kHz, 3 samples (psr) | at least 50 dB | 88.8 | 85.9 | 88.7 | met |
-| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 4.86 | 4.50 | (b) | |
+| Error from 10 mVpp ripple at 250 kHz (ripple) | under 20 uV (stretch) | 5.15 | 4.78 | (a) | |
 | CMFB phase margin (cmfb_loop) | at least 45 deg | 60.7 | 52.3 | 60.8 | met |
-| Reference start-up, 1 us supply ramp (startup) | at most 100 us | 11.1 | 70.1 | 6.8 | met |
-| Injector step against RAMP - VREF (inj_ratio) | 1/100 within 0.3 % | +0.005 % | +0.134 % | -0.189 % | met |
+| Reference start-up, 1 us supply ramp (startup) | at most 100 us | 10.7 | 58.8 | 6.7 | met |
+| Injector step against RAMP - VREF (inj_ratio) | 1/100 within 0.3 % | +0.004 % | +0.134 % | -0.189 % | met |
 | Clock dead time (clk_phases) | 2 ns to 10 ns | 4.71 to 4.93 ns | 7.86 to 8.18 ns | 2.90 to 3.08 ns | met |
 
-(a) ngspice stopped the channel of ss_cold sample 1 at 1.69 ms with "timestep too
-small", after DONE, so that sample has no gain (`signoff/pending`, `rudek:spec:gain`).
-(b) ngspice stopped the ripple run at ff_hot at 14.3 us; the row is a stretch row.
+(a) ngspice stopped the ripple run at ff_hot at 218.3 us ("timestep too small"); the
+row is a stretch row. The same run stopped the decision bench on the 1 Ohm rail at
+ss_cold (`signoff/pending`); every other transient, the twelve channel runs included, ran
+to its end.
 
 The bias of this landing holds every device in saturation at ff, 85 C and 1.08 V, and its
 cascoded reference keeps the held gain within 1.7 % over the supply range, against 4 % to
 8 % before. DONE now waits for F to settle, and the nominal trimmed gain lies within
 0.4 % of 98.6 V/V at every corner; the datasheet gives the measured terms that keep it
-below 100 V/V. The whole run took 63 minutes on 8 cores, with about 490 CPU minutes of
+below 100 V/V. C3 is 0.70 pF, so that the filter's time constant at ss_cold fits the
+search windows. The whole run took 62 minutes on 8 cores, with about 476 CPU minutes of
 simulation, and the datasheet gives the CPU time of each bench.
 
 Rows that are not met, and every part of the specification not built yet, are listed
@@ -77,7 +78,7 @@ in `signoff/pending`.
 The figure shows F and the trim code through the whole-channel run at tt: the start-up
 wait, in which F overshoots while VREF still rises behind its 100 nF, five decisions,
 the settling after CAL falls, DONE, and the 1 mV step. It was made by
-`make plots CORNER=tt` from the whole run of commit c5ed39f (schematic).
+`make plots CORNER=tt` from the whole run of commit c74b0f4 (schematic).
 
 ## Use
 
