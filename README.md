@@ -85,7 +85,7 @@ the settling after CAL falls, DONE, and the 1 mV step. It was made by
 ```
 make          # netlists, logic image, and the channel at typical: gain, code, search time
 make test     # what CI runs: build, logic testbench, signoff run, pending list, unit tests
-make standin  # the channel at ss_cold with the host clock 10 ps later (stand-in, see below)
+make standin  # the channel with the host clock moved (DELAY, CORNER, SAMPLES=2), a stand-in for stopped runs
 make crossings  # each block's shortest bench at the supply, temperature and passive crossings
 ```
 
