@@ -10,7 +10,7 @@ CELLS    := rudek_chop rudek_ota rudek_trim rudek_inj rudek_scf rudek_comp rudek
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC    := build/rtl/rudek_cal.so build/rtl/rudek_sel.so
 
-.PHONY: all netlist rtl channel standin crossings test unit logic signoff pending plots clean
+.PHONY: all netlist rtl layout annotated layout-plots channel standin crossings test unit logic signoff pending plots clean
 
 all: channel
 
@@ -26,6 +26,34 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem --rcfile xschemrc -n -s -q -x \
 	    --tcl 'set netlist_dir ../build/xschem' $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn cells: one Magic Tcl script each, run in an empty folder (Magic's saved
+# .mag files beside a rerun leave its GDS empty), then the resistor layers that
+# Magic's GDS lacks (layout/res_layers.py)
+# ----------------------------------------------------------------------------
+DRAWN     := rudek_ota rudek_trim rudek_inj
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# the schematic's devices, named as drawn for the benches' operating-point probes, with
+# the wiring capacitance of Magic's extraction from each cell's own configuration
+annotated: $(DRAWN:%=build/annotated/%.spice)
+
+build/annotated/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/annotate.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* > build/annotated/$*.extract.log 2>&1 \
+	    || { tail -20 build/annotated/$*.extract.log; exit 1; }
+	$(PYTHON) layout/annotate.py build/xschem/$*.spice build/extracted/$*.spice $@ $(KIT_CELLS)
+
+build/layout/%.gds: layout/%.tcl layout/res_layers.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "Magic wrote no $*.gds"; exit 1; }
+	$(PYTHON) layout/res_layers.py build/layout/$*/$*.gds $@
 
 # ----------------------------------------------------------------------------
 # Search logic for d_cosim
@@ -91,13 +119,19 @@ logic: rtl
 	vvp -n build/rtl/tb_rudek_cal.vvp | tee build/rtl/tb_rudek_cal.log
 	@grep -q '^failures = 0$$' build/rtl/tb_rudek_cal.log || { echo "logic testbench failed"; exit 1; }
 
-signoff: netlist rtl
+signoff: netlist rtl annotated
+	signoff run signoff/rudek_ota.toml
+	signoff run signoff/rudek_trim.toml
+	signoff run signoff/rudek_inj.toml
 	signoff run signoff/rudek.toml
 
 # datasheet figures from the last whole run, at one corner
 CORNER ?= ff_hot
 plots:
 	$(PYTHON) -m analysis.plots build/signoff/rudek/spec doc $(CORNER)
+
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/$$cell.png 640 || exit 1; done
 
 pending:
 	@echo "---- signoff/pending ----"

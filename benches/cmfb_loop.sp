@@ -35,8 +35,6 @@ xmcomp   icomp icomp vss vss  sg13_lv_nmos w=1u l=2u ng=1
 xchop    elp eln gp gn ci1 ci2 vss  rudek_chop
 xota     vdd vss gp gn outp outn vref itail iota ck1 ck2  rudek_ota
 xscf     vdd vss outp outn vref f p1 p2 p3 p4  rudek_scf
-xwop     outp    vss     cparasitic  c=10f
-xwon     outn    vss     cparasitic  c=10f
 xwf      f       vss     cparasitic  c=10f
 
 * common-mode test current into both outputs

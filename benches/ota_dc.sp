@@ -50,9 +50,7 @@ vmiota   iotasrc iota    0
 xchop    elp eln gp gn ci1 ci2 vss  rudek_chop
 xota     vddota vss gp gn outp outn vref itail iota ck1 ck2  rudek_ota
 
-* The switched-capacitor filter draws no DC current, so the outputs carry only their wire load.
-xwop     outp    vss     cparasitic  c=10f
-xwon     outn    vss     cparasitic  c=10f
+* The switched-capacitor filter draws no DC current, so the outputs are left open.
 
 .control
 * Margins at both end codes and the middle, outputs at CM -+ 75 mV. Code 16 runs last,

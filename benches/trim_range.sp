@@ -47,11 +47,14 @@ xmcomp   icomp icomp vss vss  sg13_lv_nmos w=1u l=2u ng=1
 * OTA
 xchop    elp eln gp gn ci1 ci2 vss  rudek_chop
 xota     vdd vss gp gn outp outn vref itail iota ck1 ck2  rudek_ota
-xwop     outp    vss     cparasitic  c=10f
-xwon     outn    vss     cparasitic  c=10f
 
 * differential test current for the output resistance
 iout     outn    outp    dc 0  ac 0
+
+* one load segment apart, for R_load in the gain terms: the load's segments sit in a
+* bus instance that ngspice can't probe
+vunit    unit    0       0.1
+xunit    unit    0       0    rhigh  w=0.5e-6 l=24.143e-6 m=1 b=0
 
 .control
 * gain terms at code 16: gm*R_b, load over R_b, output and folding shares
@@ -64,7 +67,7 @@ let gm_pair    = @n.xota.xm1.nsg13_lv_pmos[gm]
 let r_left     = @n.xtrim.xrb1.nr1[r_dc] + @n.xtrim.xrb2.nr1[r_dc]
 let r_right    = @n.xtrim.xrb3.nr1[r_dc] + @n.xtrim.xrb4.nr1[r_dc]
 let r_b        = r_left * r_right / (r_left + r_right)
-let r_load     = @n.xota.xr1.nr1[r_dc] + @n.xota.xr2.nr1[r_dc]
+let r_load     = 42 * @n.xunit.nr1[r_dc]
 let gm_rb      = gm_pair * r_b
 let load_ratio = r_load / (2 * r_b)
 set gain_ac    = "$&gain_ac"

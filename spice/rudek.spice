@@ -22,14 +22,9 @@ xen    compen en cal vdd vss                              sg13g2_or2_1
 xcomp  vdd vss f ramp compen icomp out                    rudek_comp
 
 
-* estimated wire loads until the blocks are drawn
-xwgp   gp     vss  cparasitic  c=5f
-xwgn   gn     vss  cparasitic  c=5f
-xwop   outp   vss  cparasitic  c=10f
-xwon   outn   vss  cparasitic  c=10f
+* estimated wire loads of the blocks not drawn yet; the drawn OTA, trim DAC and
+* injector bring their own wiring from the layout
 xwf    f      vss  cparasitic  c=10f
-xwit   itail  vss  cparasitic  c=5f
-xwio   iota   vss  cparasitic  c=5f
 xwic   icomp  vss  cparasitic  c=10f
 xwck1  ck1    vss  cparasitic  c=20f
 xwck2  ck2    vss  cparasitic  c=20f

@@ -31,30 +31,30 @@ C {lab_pin.sym} 20 -470 0 1 {name=l6 lab=itail}
 C {lab_pin.sym} -20 -440 0 0 {name=l7 lab=gn}
 C {lab_pin.sym} 20 -440 0 1 {name=l8 lab=itail}
 T {M2 30/1 ng=6: input pair, same as M1} 70 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3 l=3u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3 l=3u w=27u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l9 lab=fp}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -20 -280 0 0 {name=l11 lab=cmslow}
 C {lab_pin.sym} 20 -280 0 1 {name=l12 lab=vss}
-T {M3 27/3 ng=6: folding sink: 18x the CMFB diode, L 3 um; this density keeps the diode Vgs above its Vdsat at ff_hot} 70 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M4 l=3u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3 27/3 ng=18: folding sink, 18 units of 1.5/3 (the CMFB diode M24 is one): 18x the CMFB diode, L 3 um; this density keeps the diode Vgs above its Vdsat at ff_hot} 70 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M4 l=3u w=27u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l13 lab=fn}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -20 -120 0 0 {name=l15 lab=cmslow}
 C {lab_pin.sym} 20 -120 0 1 {name=l16 lab=vss}
-T {M4 27/3 ng=6: folding sink, same as M3} 70 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4 27/3 ng=18: folding sink, same as M3} 70 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5 l=3u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l17 lab=fp}
 C {lab_pin.sym} 20 70 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -20 40 0 0 {name=l19 lab=cmfb}
 C {lab_pin.sym} 20 40 0 1 {name=l20 lab=vss}
-T {M5 3/3 ng=3: CMFB fast path: 2x the CMFB diode, L as M3} 70 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=3u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5 3/3 ng=2: CMFB fast path, 2 units of 1.5/3: 2x the CMFB diode, L as M3} 70 20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=3u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=fn}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=cmfb}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vss}
-T {M6 3/3 ng=3: CMFB sink, same as M5} 70 180 0 0 0.25 0.25 {}
+T {M6 3/3 ng=2: CMFB sink, same as M5} 70 180 0 0 0.25 0.25 {}
 T {output chopper at the NMOS cascode drains} 800 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 1 {name=l25 lab=dp}
@@ -146,14 +146,14 @@ C {lab_pin.sym} 1780 840 0 0 {name=l83 lab=vbnc}
 C {lab_pin.sym} 1820 840 0 1 {name=l84 lab=vss}
 T {M20 32/2 ng=8: NMOS cascode, same as M19} 1870 820 0 0 0.25 0.25 {}
 T {load and CM sense} 2600 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 2700 -600 0 0 {name=R1 w=0.5e-6 l=507e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -630 0 1 {name=l85 lab=outp}
-C {lab_pin.sym} 2700 -570 0 1 {name=l86 lab=cm}
-T {R1 0.5/507: R/2 = 1.50 MOhm: 1.4% over 500 um makes up the switched cascode drains at ff_hot, centre tap is the CM sense} 2750 -620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2700 -440 0 0 {name=R2 w=0.5e-6 l=507e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -470 0 1 {name=l87 lab=cm}
-C {lab_pin.sym} 2700 -410 0 1 {name=l88 lab=outn}
-T {R2 0.5/507: R/2, same as R1} 2750 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2700 -600 0 0 {name=R1[20:0] w=0.5e-6 l=24.143e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -630 0 1 {name=l85 lab=outp,r1x[19:0]}
+C {lab_pin.sym} 2700 -570 0 1 {name=l86 lab=r1x[19:0],cm}
+T {R1 21 x 0.5/24.143 in series (507 um, unit segment of the load array): R/2 = 1.50 MOhm: 1.4% over 500 um makes up the switched cascode drains at ff_hot, centre tap is the CM sense} 2750 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2700 -440 0 0 {name=R2[20:0] w=0.5e-6 l=24.143e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -470 0 1 {name=l87 lab=cm,r2x[19:0]}
+C {lab_pin.sym} 2700 -410 0 1 {name=l88 lab=r2x[19:0],outn}
+T {R2 21 x 0.5/24.143 in series: R/2, same as R1, interleaved with it} 2750 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -280 0 0 {name=C1 model=cap_cmim w=39.8e-6 l=39.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -310 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 2700 -250 0 1 {name=l90 lab=outn}
@@ -205,10 +205,10 @@ C {lab_pin.sym} 3620 10 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 3580 40 0 0 {name=l117 lab=vbp}
 C {lab_pin.sym} 3620 40 0 1 {name=l118 lab=vdd}
 T {M25 1/4 ng=1: 0.5 uA into the cascode bias foot, lets M33 stay short} 3670 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3600 1480 0 0 {name=R4 w=0.5e-6 l=1014e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 1450 0 1 {name=l121 lab=cmfb}
-C {lab_pin.sym} 3600 1510 0 1 {name=l122 lab=cmslow}
-T {R4 0.5/1014: 3 MOhm: slow CMFB path to the folding sinks, corner near 50 kHz for 45 deg at ss_cold} 3650 1460 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3600 1480 0 0 {name=R4[41:0] w=0.5e-6 l=24.143e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1450 0 1 {name=l121 lab=cmfb,r4x[40:0]}
+C {lab_pin.sym} 3600 1510 0 1 {name=l122 lab=r4x[40:0],cmslow}
+T {R4 42 x 0.5/24.143 in series (1014 um): 3 MOhm: slow CMFB path to the folding sinks, corner near 50 kHz for 45 deg at ss_cold} 3650 1460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 1640 0 0 {name=C6 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 1610 0 1 {name=l123 lab=cmslow}
 C {lab_pin.sym} 3600 1670 0 1 {name=l124 lab=vss}
@@ -262,14 +262,14 @@ C {lab_pin.sym} 3580 1960 0 0 {name=l155 lab=vbnc}
 C {lab_pin.sym} 3620 1960 0 1 {name=l156 lab=vss}
 T {M33 1/1 ng=1: cascode bias foot in triode, tracks the sink Vdsat over corners} 3670 1940 0 0 0.25 0.25 {}
 T {common-mode sense divider and CMFB bleed} 3500 2300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 3600 2400 0 0 {name=R6 w=0.5e-6 l=386e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 2370 0 1 {name=l157 lab=cm}
-C {lab_pin.sym} 3600 2430 0 1 {name=l158 lab=cmd}
-T {R6 0.5/386: R6 and R7 hold the centre tap at 0.75 of the output CM, so the outputs sit near VREF + 92 mV and M19 stays saturated at code 0 at ff_hot} 3650 2380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3600 2560 0 0 {name=R7 w=0.5e-6 l=386e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 2530 0 1 {name=l159 lab=cmd}
-C {lab_pin.sym} 3600 2590 0 1 {name=l160 lab=vss}
-T {R7 0.5/386: same as R6} 3650 2540 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3600 2400 0 0 {name=R6[15:0] w=0.5e-6 l=24.143e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 2370 0 1 {name=l157 lab=cm,r6x[14:0]}
+C {lab_pin.sym} 3600 2430 0 1 {name=l158 lab=r6x[14:0],cmd}
+T {R6 16 x 0.5/24.143 in series (386.3 um, 16/21 of R1): R6 and R7 hold the centre tap at 0.75 of the output CM, so the outputs sit near VREF + 92 mV and M19 stays saturated at code 0 at ff_hot} 3650 2380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3600 2560 0 0 {name=R7[15:0] w=0.5e-6 l=24.143e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 2530 0 1 {name=l159 lab=cmd,r7x[14:0]}
+C {lab_pin.sym} 3600 2590 0 1 {name=l160 lab=r7x[14:0],vss}
+T {R7 16 x 0.5/24.143 in series: same as R6} 3650 2540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2720 0 0 {name=M34 l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 2690 0 1 {name=l161 lab=cmfb}
 C {lab_pin.sym} 3580 2720 0 0 {name=l162 lab=vbl}

@@ -24,26 +24,26 @@ C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=pg}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {unit diode: weak inversion near the OTA pair's density, gm*R_b set by ln(4)} 60 -560 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -600 0 0 {name=MREF2 l=4u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit diode, 2 fingers of 10/4: weak inversion near the OTA pair's density, gm*R_b set by ln(4)} 60 -560 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -600 0 0 {name=MREF2 l=4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -630 0 1 {name=l5 lab=rs}
 C {lab_pin.sym} 500 -600 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 540 -570 0 1 {name=l7 lab=xr2}
 C {lab_pin.sym} 540 -600 0 1 {name=l8 lab=rs}
-T {4x the unit, own well so R_b sets n*UT*ln4; 0.33 uA at tt} 580 -560 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RB1 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {4x the unit, 8 fingers of 10/4, own well so R_b sets n*UT*ln4; 0.33 uA at tt} 580 -560 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RB1 w=0.5e-6 l=46.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -630 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1000 -570 0 1 {name=l10 lab=rbl}
-T {R_b: rhigh like the OTA load, so gm tracks 1/R_b; 40 um units set 0.33 uA at tt} 1060 -620 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1000 -480 0 0 {name=RB2 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {R_b: rhigh like the OTA load, so gm tracks 1/R_b; 46.7 um units set 0.28 uA at tt with K of exactly 4 units} 1060 -620 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 1000 -480 0 0 {name=RB2 w=0.5e-6 l=46.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -510 0 1 {name=l163 lab=rbl}
 C {lab_pin.sym} 1000 -450 0 1 {name=l164 lab=rs}
 T {R_b in four units: same value, 4x the area for matching} 1060 -500 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1300 -600 0 0 {name=RB3 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -600 0 0 {name=RB3 w=0.5e-6 l=46.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -630 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1300 -570 0 1 {name=l166 lab=rbr}
 T {R_b unit, parallel leg} 1360 -620 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 1300 -480 0 0 {name=RB4 w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 -480 0 0 {name=RB4 w=0.5e-6 l=46.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -510 0 1 {name=l167 lab=rbr}
 C {lab_pin.sym} 1300 -450 0 1 {name=l168 lab=rs}
 T {R_b unit, parallel leg} 1360 -500 0 0 0.16 0.16 {}
@@ -236,12 +236,18 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 1220 0 0 {name=XINVP4 VDD=vdd VSS=vss 
 C {lab_pin.sym} 1060 1220 0 0 {name=l137 lab=t4_n}
 C {lab_pin.sym} 1140 1220 0 1 {name=l138 lab=t4_p}
 T {dump drive, one gate later: make before break} 1060 1260 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1220 0 0 {name=MHALF l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1190 0 1 {name=l139 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1220 0 0 {name=MHALF l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1190 0 1 {name=l139 lab=xhm}
 C {lab_pin.sym} 1540 1220 0 0 {name=l140 lab=pd}
 C {lab_pin.sym} 1580 1250 0 1 {name=l141 lab=xhalf}
 C {lab_pin.sym} 1580 1220 0 1 {name=l142 lab=vdd}
-T {half unit: unit width at twice the length} 1620 1260 0 0 0.16 0.16 {}
+T {half unit, upper: a bit unit of 1/8 on MHALF2} 1620 1260 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1400 0 0 {name=MHALF2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1370 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 1540 1400 0 0 {name=l301 lab=pd}
+C {lab_pin.sym} 1580 1430 0 1 {name=l302 lab=xhm}
+C {lab_pin.sym} 1580 1400 0 1 {name=l303 lab=vdd}
+T {half unit, lower: two units in series act as one of twice the length} 1620 1440 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1220 0 0 {name=MONH l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 1190 0 1 {name=l143 lab=xhalf}
 C {lab_pin.sym} 2060 1220 0 0 {name=l144 lab=half_n}
@@ -276,12 +282,12 @@ C {lab_pin.sym} 540 1770 0 1 {name=l161 lab=xic}
 C {lab_pin.sym} 540 1740 0 1 {name=l162 lab=vdd}
 T {icomp 0.45 uA at tt} 580 1780 0 0 0.16 0.16 {}
 T {reference cascodes} -60 1900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MPC2 l=4u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MPC2 l=4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l169 lab=xr2}
 C {lab_pin.sym} -20 1980 0 0 {name=l170 lab=vpc}
 C {lab_pin.sym} 20 2010 0 1 {name=l171 lab=nb}
 C {lab_pin.sym} 20 1980 0 1 {name=l172 lab=xr2}
-T {fixes MREF2 Vds against VDD; own well, same density as MREF2} 60 2020 0 0 0.16 0.16 {}
+T {fixes MREF2 Vds against VDD; own well, same fingers as MREF2} 60 2020 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MNC3 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1950 0 1 {name=l173 lab=pg}
 C {lab_pin.sym} 500 1980 0 0 {name=l174 lab=vnc}
