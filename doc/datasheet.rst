@@ -320,20 +320,22 @@ that the specification's ranges allow beyond the three corners: slow and cold at
 transistors (ss_cold_bcs: ss at 1.08 V and -20 C with bcs passives; ff_hot_wcs: ff at
 1.08 V and 85 C with wcs passives). The corners are defined in
 ``benches/crossings.toml``. These runs are outside CI. They were made on commit 1e5b854
-with the bias of this landing, and the filter, comparator delay and start-up benches again
+with the bias of this landing, the filter, comparator delay and start-up benches again
 on commit c74b0f4, with C3 at 0.70 pF and the comparator benches' F behind it
-(schematic).
+(schematic), and ``ota_dc`` and ``trim_range`` again on the unit devices and drawn cells
+of commit 8b4c4cc (``signoff sim benches/crossings.toml``, nominal, drawn cells
+annotated; both benches are DC, so their figures are the schematic's).
 
 ======================================  =======  =======  =======  =======  =======  ======
 Figure (bench)                          ss_cold  ss_hot   ff_hot   ss_cold  ff_hot   Unit
                                         _high    _low     _high    _bcs     _wcs
 ======================================  =======  =======  =======  =======  =======  ======
-Least saturation margin (ota_dc)        20.3     12.3     -1.2     21.5     5.0      mV
-Least bias margin (ota_dc)              51.3     91.7     62.4     71.1     36.6     mV
-Output common mode (ota_dc)             390.2    392.4    392.4    396.1    392.2    mV
+Least saturation margin (ota_dc)        20.8     17.6     10.6     22.9     5.6      mV
+Least bias margin (ota_dc)              52.0     89.7     59.7     71.5     34.5     mV
+Output common mode (ota_dc)             411.5    412.7    403.8    419.7    403.8    mV
 Tail margin, code 31 (gate_drift)       469.4    184.8    438.3    185.3    276.5    mV
-OTA current at code 16 (ota_dc)         6.5      14.7     29.8     11.4     16.4     uA
-Code for 100 V/V (trim_range)           11.5     12.7     11.7     17.3     6.0
+OTA current at code 16 (ota_dc)         6.6      14.0     28.1     11.5     15.6     uA
+Code for 100 V/V (trim_range)           9.5      15.0     14.5     15.5     8.2
 Injector ratio error (inj_ratio)        0.142    0.081    -0.190   -0.078   0.052    %
 Dead time, least (clk_phases)           7.00     5.93     2.82     4.35     5.43     ns
 CMFB phase margin (cmfb_loop)           53.4     61.3     60.3     53.8     64.0     deg
@@ -348,15 +350,15 @@ Reference start-up, 1 us ramp           52.1     10.1     6.5      28.1     8.7 
 ======================================  =======  =======  =======  =======  =======  ======
 
 The bias now holds every device in saturation hot at 1.08 V, where the previous bias
-left the OTA, the trim sources and the tail up to 111 mV inside triode. One crossing
-still misses two rows. At ff, 85 C and 1.32 V the least OTA margin is -1.2 mV: the
-folding sinks and the NMOS cascodes share about 15 mV of room hot, with the low output
-75 mV under the common mode, and the OTA draws 29.8 uA there. At the same crossing the
+left the OTA, the trim sources and the tail up to 111 mV inside triode. At ff, 85 C and
+1.32 V the least OTA margin was -1.2 mV before the folding sinks were cut into the CMFB
+diode's unit; the unit sinks raise the output common mode by about 17 mV, and the margin
+there is now 10.6 mV (``doc/failures.rst``, entry 39). At the same crossing the
 comparator decides wrong 0.5 mV from RAMP: F, behind C3's 0.70 pF, moves up 0.6 mV
 through the bench's RAMP steps and sits 0.096 mV above RAMP when the comparator is
 sampled (``doc/failures.rst``, entry 38). The offset at F misses at every crossing, as
 at the corners, by the estimated plate loads. These cases stand on ``signoff/pending``
-(``crossing_hot_high_headroom``, ``crossing_comp_near`` and ``crossing_f_offset``). With
+(``crossing_comp_near`` and ``crossing_f_offset``). With
 C3 at 0.70 pF the filter time constant at ss, -20 C and 1.32 V is 31.0 us, within the
 32.0 us for which the search windows are sized (35.0 us with 0.8 pF). The supply
 rejection read 161 to 169 dB at these nominal runs, which carry no mismatch, and the
@@ -396,15 +398,96 @@ minutes (``signoff/pending``, ``channel_cpu``). The decision bench's windows wen
 channel's gain step follows DONE once F's recording level is read. CI took 98 minutes, on
 a machine shared with other simulations, at the landing before the present bias.
 
-5. Verification
+5. Layout
+---------
+
+The OTA, the trim DAC and the injector are drawn, each by one Magic script under
+``layout/`` (``make layout``). Every other block is still simulated from its schematic.
+Each drawn cell is signed off on its own configuration, with DRC in the kit's KLayout deck,
+LVS by Magic's extraction and netgen, and one row on the block alone simulated on the
+extracted cell. The channel's configuration simulates the drawn cells as their schematic
+devices under their schematic names with the wiring capacitors of Magic's extraction
+(``make annotated``), because several benches read the operating point of single
+devices. Wire resistance is not extracted.
+
+5.1 Cells
+~~~~~~~~~
+
+The table gives each drawn cell's area and wiring capacitance from the sign-off runs of
+``signoff/rudek_ota.toml``, ``rudek_trim.toml`` and ``rudek_inj.toml`` on commit
+8b4c4cc, with the matching that each cell is drawn with.
+
+===========  ==========  ==========  ===========================================================
+Cell         Area (um2)  Wiring (fF)  Matching
+===========  ==========  ==========  ===========================================================
+rudek_ota    30,343      1,564       input pair ABBA in 5/1 units with dummies, one well on the
+                                     tail; sinks, CMFB sinks and diodes in one row of 1.5/3
+                                     units; PMOS sources interdigitated in 1/4 units; 116 load
+                                     segments of 0.5/24.143 in one array, R1 and R2 interleaved,
+                                     R6 and R7 interleaved, dummies at both ends; outputs and
+                                     choppers mirrored about one axis
+rudek_trim   24,657      1,915       bit, base and half units (1/8) in a 9 by 9 common-centroid
+                                     array with a dummy ring; MREF1 centred between the halves
+                                     of MREF2; R_b units interleaved with dummies
+rudek_inj    119,084     2,215       794 unit MIMs in 40 by 20 with a dummy ring, the two sides
+                                     in mirrored rows, the eight C_inj units at the centre, a
+                                     Metal5 over Metal4 trim plate for C_inj's share of the
+                                     plate wiring
+total        174,084     5,694
+===========  ==========  ==========  ===========================================================
+
+The injector holds 68 % of the drawn area, as finding 36 of the design review expected:
+its C_node is large because the input pair's gate load moves with the MOS corner.
+
+5.2 Rows of the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell's own row, from the schematic (``signoff sim ... --schematic``) and from the
+extracted layout (the sign-off runs above), nominal except the DNL, which is the range
+over three mismatch samples.
+
+======================================  ===========  ===========  ===========  =======
+Figure (bench), schematic / extracted   tt           ss_cold      ff_hot       Unit
+======================================  ===========  ===========  ===========  =======
+OTA gain at the code-16 tail, held      106.99 /     106.73 /     101.60 /     V/V
+(ota_gain)                              106.98       106.72       101.59
+Trim DNL at the carry, 3 samples        -0.123 to    -0.167 to    -0.087 to    LSB
+(trim_dac), schematic                   0.027        0.037        0.019
+Trim DNL at the carry, 3 samples        -0.062 to    -0.093 to    -0.037 to    LSB
+(trim_dac), extracted                   0.002        0.007        -0.001
+Tail current at code 16 (trim_dac)      7.814 /      4.060 /      16.58 /      uA
+                                        7.814        4.060        16.58
+Injector step against RAMP - VREF,      +0.085 /     +0.144 /     +0.012 /     %
+error from 1/100 (inj_alone)            +0.081       +0.140       +0.009
+======================================  ===========  ===========  ===========  =======
+
+The three DNL samples differ between the two netlists; over 30 samples at tt the DNL's
+sigma is 0.060 LSB on the schematic and 0.057 LSB on the extracted layout. The OTA's row is a DC gain, so the wiring
+does not move it. The injector's first layout read -1.25 % at tt from its plate wiring
+before the trim plate was added (``doc/failures.rst``, entry 41).
+
+.. image:: rudek_ota.png
+   :width: 32 %
+.. image:: rudek_trim.png
+   :width: 32 %
+.. image:: rudek_inj.png
+   :width: 32 %
+
+The views are made by ``make layout-plots`` from the GDS of each script (OTA, trim DAC
+and injector, from the left).
+
+6. Verification
 ---------------
 
 ``make test`` builds the leaf netlists and the verilated logic, runs the logic testbench
 in Icarus (self-checking, every threshold code from 0 to 32, ERR at both ends, a reset in
 the middle of a search and of the settling, CAL, the half unit and DONE through the
 settling, the reset state and the toggling of both select lines), runs
-``signoff run signoff/rudek.toml``, prints ``signoff/pending`` and runs the unit tests of
-the waveform measurements in ``analysis/``.
+the sign-off runs of the three drawn cells (DRC, LVS, their own rows and, for the OTA,
+a planted layout fault: a drain strip of the input pair routed to the other branch, which
+LVS must catch), ``signoff run signoff/rudek.toml``, prints ``signoff/pending`` and runs
+the unit tests of the waveform measurements in ``analysis/`` and of the annotation in
+``layout/``.
 
 The design review's findings and the runs that close them are in
 ``doc/design_review.rst``. The design failures met so far, with their causes and fixes,

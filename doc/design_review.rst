@@ -281,8 +281,13 @@ the state of that run. Figures are from the schematic netlists.
      - The injector, reference mirror, half unit, sinks, CMFB devices and load
        resistors are not built from matching units.
      - major
-     - Open. Unit devices before layout.
-     - Not run yet. Listed in ``signoff/pending``.
+     - Unit devices: MREF2 in eight 10/4 fingers against MREF1's two, the half unit as
+       two 1/8 bit units in series, the folding sinks, CMFB sinks and CMFB diodes in
+       1.5/3 units, and the loads as 0.5/24.143 rhigh segments (R1 and R2 21 each, R6
+       and R7 16 each, R4 42). R_b went from 40 to 46.7 um, because the exact ratio of
+       four raised the reference by 17 % (``doc/failures.rst``, entry 39).
+     - LVS of the drawn OTA, trim DAC and injector against these schematics in their own
+       configurations; ``trim_range`` and ``ota_dc`` at every corner.
    * - 22
      - The filter time constant exceeds 34.9 us, so a 48-cycle window holds fewer than
        5.5 time constants.
@@ -472,4 +477,4 @@ supply. The findings continue the numbering above.
        input pair's gate load moves with the MOS corner.
      - minor
      - Area reported per drawn cell; a smaller input pair is later work.
-     - Open: the area table comes with the drawn cells.
+     - Datasheet, section 5.1: the injector is 119,084 um2 of the 174,084 um2 drawn.

@@ -434,3 +434,55 @@ bench's RAMP steps, which reach F through the input device's capacitance and lea
 the filter's 27 us time constant. The comparator draws 3.0 uA there against its 2 uA
 budget at typical. The comparator is not changed in this landing; the case is listed
 (``crossing_comp_near``).
+
+39. Unit devices moved the reference current and the output common mode
+------------------------------------------------------------------------
+The constant-gm reference had MREF1 in 10 um fingers and MREF2, four times as wide, in
+20 um fingers. Cut into 10 um units, MREF2's ratio to MREF1 became exactly four, and the
+reference ran 17 % higher: the code-16 tail current went from 8.01 to 9.35 uA at tt, the
+held gain at code 16 from 107.7 to 119.7 V/V, and the code for 100 V/V from 9.5 to -0.2,
+below the range (``trim_range`` and ``trim_dac``, nominal, schematic). R_b's four units
+went from 40 to 46.7 um, which gives 7.81 uA and code 10.2 at tt, 10.9 at ss_cold and
+15.6 at ff_hot. With the folding sinks cut into the CMFB diode's 1.5/3 unit the output
+common mode rose by 17 mV at every corner (409 mV at tt against 392 mV); the least
+saturation margin went from 13.0, 16.8 and 4.6 mV to 14.1, 17.2 and 9.3 mV at tt,
+ss_cold and ff_hot, and the CMFB phase margin from 60.7, 52.3 and 60.8 to 68.8, 66.6 and
+67.0 degrees (``ota_dc`` and ``cmfb_loop``, nominal, schematic). The channel at tt trims
+to code 12 and reads 97.91 V/V against 98.59 V/V before (``channel``, nominal,
+schematic). These runs were made on commit 8b4c4cc.
+
+40. First OTA routing coupled the clocks into one output
+--------------------------------------------------------
+The first extraction of the OTA showed 29 fF from ck1 to outn and 47 fF from ck2 to outp,
+against under 4 fF to the other output: the clock tracks ran beside one output's track
+through the channels, which would turn the chopper edges into an offset. The channel
+tracks were reordered so that the clocks sit at the far side from the outputs, and the
+output spines were moved onto the chopper's axis. Each clock now couples 0.26 fF or less
+into either output, equal on both sides.
+
+41. Injector plate wiring pulled the ratio down by 1.3 %
+--------------------------------------------------------
+The first drawn injector read -1.25, -1.07 and -1.46 % against 1/100 at tt, ss_cold and
+ff_hot (``inj_alone``, extracted). Magic puts about 536 fF on each plate net, 336 fF to
+VSS and 194 fF to VREF, mostly from the TopMetal1 pads and straps over the unit array;
+that is 1.7 % of C_node, on the divider side only. A plate of the gate net on Metal5 over
+one of the drive net on Metal4, 10 by 6.2 um on each side, gives C_inj its hundredth of
+that wiring (5.7 fF on the dp side, 5.4 fF on the dn side). The ratio then reads +0.081,
++0.140 and +0.009 % (schematic +0.085, +0.144 and +0.012 %), and since both sides of the
+divider now hold the same share of metal, the ratio no longer moves with the MIM corner.
+The trim plate is sized to Magic's capacitance, about 0.31 % of ratio per fF; a later
+field-solver extraction may ask for a different size.
+
+42. Layout traps of Magic's generators on this kit
+--------------------------------------------------
+Four traps were met while drawing the three cells, each fixed in the layout scripts:
+
+- Magic's cap_cmim generator clamps w and l at 30 um. C1 (39.8 um) is drawn with
+  ``wmax 40 lmax 40``; the kit's own MIM area limit still holds.
+- The EXTBlock that ``layout/res_layers.py`` adds is 0.2 um wider than each rhigh, so
+  resistor units at a 1.2 um pitch broke EXTB.b; the array pitch is 1.3 um.
+- Erasing Vmim in Magic also erases the MIM under it. The injector's unit, cut down to a
+  2.04 um contact square, paints its MIM back after the cut (MIM.a and MIM.e otherwise).
+- The MOS generator's own gate and contact vias put Metal2 pads that broke M2.b and V1.b
+  beside the injector's switches; they are drawn with the generator's vias off and
+  wired on Metal1.

@@ -87,6 +87,9 @@ make          # netlists, logic image, and the channel at typical: gain, code, s
 make test     # what CI runs: build, logic testbench, signoff run, pending list, unit tests
 make standin  # the channel with the host clock moved (DELAY, CORNER, SAMPLES=2), a stand-in for stopped runs
 make crossings  # each block's shortest bench at the supply, temperature and passive crossings
+make layout     # the OTA, trim DAC and injector from their Magic scripts, into build/layout
+make annotated  # their schematic devices with the layout's wiring capacitance, as simulated
+make layout-plots  # doc/rudek_ota.png, rudek_trim.png and rudek_inj.png from the GDS
 ```
 
 `make test` needs the sign-off command `signoff`, which the project uses but does not
@@ -94,9 +97,16 @@ contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 The other tools are xschem, ngspice 45 with XSPICE and d_cosim, Verilator with g++ (the
 search logic is verilated for d_cosim by ngspice's `vlnggen` script), Icarus Verilog for
-the logic testbench, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy,
-scipy, matplotlib and pytest is installed by `.ci/run`, and so are g++ and Verilator
-where they are missing.
+the logic testbench, Magic and netgen for the layouts, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Python 3 with numpy, scipy, matplotlib, pytest and KLayout's Python module
+is installed by `.ci/run`, and so are g++ and Verilator where they are missing.
+
+`make test` signs off each drawn cell on its own configuration (`signoff/rudek_ota.toml`,
+`rudek_trim.toml`, `rudek_inj.toml`: DRC, LVS, one row on the block alone) before the
+channel. The channel's configuration simulates the drawn cells from
+`build/annotated/`, the schematic's devices under their schematic names with the wiring
+capacitors of Magic's extraction, because several benches read the operating point of
+single devices, which a renumbered extracted netlist can't serve.
 
 ## Layout of the repository
 
@@ -107,6 +117,7 @@ where they are missing.
 | `rtl/` | search FSM `rudek_cal` and its Icarus testbench |
 | `benches/` | ngspice decks, one per bench of `signoff/rudek.toml` |
 | `analysis/` | waveform measurements that the benches' post scripts run |
+| `layout/` | one Magic script per drawn cell, the resistor-marker fix, the annotation and the layout plots |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | datasheet, design review, design failures |
 | `tests/` | unit tests of the measurements, with their cases |
