@@ -486,3 +486,15 @@ Four traps were met while drawing the three cells, each fixed in the layout scri
 - The MOS generator's own gate and contact vias put Metal2 pads that broke M2.b and V1.b
   beside the injector's switches; they are drawn with the generator's vias off and
   wired on Metal1.
+
+43. Transients at ss_cold stop with the drawn cells' wiring
+-----------------------------------------------------------
+With the OTA, trim DAC and injector simulated from their annotated netlists, the whole
+run of commit bead0dd lost eight transient runs to "timestep too small" at a clock edge,
+most at ss_cold and most naming the host rail's decoupling node xrail.dec: the channel at
+ss_cold sample 1 and ff_hot sample 2, and decision, inj_ratio, power, gate_transfer and
+decision_rail at ss_cold. On the schematic netlists of commit c74b0f4 only decision_rail
+at ss_cold and ripple at ff_hot stopped. The added wiring capacitors move the clock edges'
+time points, which entries 12, 28 and 36 found to decide where the kit's gate-current
+model stops a run. No fix is in this landing; the rows stand on ``signoff/pending`` with
+the figures of the runs that ended.
