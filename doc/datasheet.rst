@@ -20,10 +20,12 @@ continuous-time comparator trips when the host's RAMP crosses F.
 The tail current of the OTA comes from a constant-gm reference on an rhigh resistor, so
 gm follows 1/R of the same material as the load. The reference and its mirrors are
 cascoded, so the tail current moves about 1 % over the supply range and a trim taken at
-one supply holds at the other. What is left (mismatch, corner,
-temperature) is trimmed at every reset: a five-bit search sets the tail current until a
-1.5 mV input, injected through a 1:100 capacitive divider from RAMP - VREF, gives a
-150 mV step at F. The trimmed gain is therefore set by a capacitor ratio.
+one supply holds at the other. A trim holds only at the temperature of its reset. With
+the code held the gain moves with temperature, so the host resets the channel again
+after the temperature has moved. What is left (mismatch, corner, temperature) is trimmed
+at every reset: a five-bit search sets the tail current until a 1.5 mV input, injected
+through a 1:100 capacitive divider from RAMP - VREF, gives a 150 mV step at F. The
+trimmed gain is therefore set by a capacitor ratio.
 
 2. Pins
 -------
@@ -75,13 +77,15 @@ with the chopper, in opposite phase on the two sides. The divider nodes sit at V
 while CAL is low, and the dividers return to VREF, so the gates follow VREF while it is
 still settling after power-up. The search waits 64 clock cycles, then sets each bit from
 the MSB, waits 44 cycles, samples the comparator through two flip-flops and keeps the
-bit while F is below RAMP. After bit 0 it clears CAL and adds the half unit to centre the
-quantisation error. F then falls from the calibration level to the recording level, and
-the search holds the code for 56 more cycles, seven filter time constants at ss_cold,
-before it raises DONE, so that a conversion from DONE on reads F within 0.5 mV of its
-settled level. DONE rises 351 cycles (1.404 ms) after reset release. ERR rises with DONE
-when the search ended at code 0 or 31, the ends of the range; it cannot tell a correct
-end code from an untrimmable part.
+bit while F is below RAMP. After bit 0 it clears CAL and adds the half unit to centre
+the quantisation error. F then falls from the calibration level to the recording level,
+and the search holds the code for 56 more cycles, seven filter time constants at
+ss_cold, before it raises DONE, so that F is within 0.5 mV of its settled level at DONE,
+while RAMP still sits at the calibration level. Moving RAMP to the ramp's start and
+raising EN move F again, and F then settles with the filter's time constant. A
+conversion carries the conversion error of section 4.3. DONE rises 351 cycles (1.404 ms)
+after reset release. ERR rises with DONE when the search ended at code 0 or 31, the ends
+of the range; it cannot tell a correct end code from an untrimmable part.
 
 The window and the settling are sized for a filter time constant of up to 32 us. The
 start-up wait covers the rise of VREF behind the host's 1 kOhm and 100 nF: RAMP - VREF
@@ -103,7 +107,10 @@ c74b0f4 in a clean clone (``.ci/run`` with an empty HOME), on the schematic netl
 (xschem leaves with junction areas, kit wire-load capacitors on the nets between blocks,
 estimated plate loads on the flying capacitors). A figure from another run says so. The
 corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.08 V,
-85 C, passives bcs). No block is drawn yet, so no figure is from an extracted layout.
+85 C, passives bcs). These tables predate the unit devices and the drawn cells of
+section 5, which moved them: the whole run of commit bead0dd, with the drawn cells'
+extracted wiring, gives 98.16, 98.51 and 97.67 V/V nominal trimmed gain at tt, ss_cold
+and ff_hot.
 Every operating point of that run converged; the transient benches stop with a message
 when VREF or F starts where it should not (``doc/failures.rst``, entry 26).
 
@@ -161,7 +168,9 @@ ngspice has no periodic noise analysis. The noise figures are estimates from ``.
 with the choppers held: the input-referred density at 250 kHz, where the flicker noise
 is chopped away, integrated over 1 Hz to 5 kHz. The electrode resistors are noiseless in
 this bench, so the figure is the channel's own. The ripple error is the shift of F,
-referred to the input, that 10 mVpp at 250 kHz on the supply pins causes.
+referred to the input, that 10 mVpp at 250 kHz on the supply pins causes. The error
+depends on the ripple's phase against CLK. The figure is at the ripple bench's phase,
+with the ripple 0.3 us ahead of CLK.
 
 ======================================  ===========  ===========  ===========  =======
 Figure (bench)                          tt           ss_cold      ff_hot       Unit
@@ -261,10 +270,10 @@ Power, recording and converting         21.3         9.4          41.5         u
 Every channel run of the whole run ended; ss_cold sample 1, which stopped after DONE in
 the run of commit c5ed39f, read 98.21 V/V (``doc/failures.rst``, entry 36).
 
-The nominal gain sits 1.4 % below 100 V/V at every corner, and the samples within
-2.6 %. Section 4.5 gives the terms. The residual offset at F is mostly the estimated
-plate loads, which put about 2 mV on F at zero input. The power row of the
-specification is judged at tt alone.
+On the schematic of commit c74b0f4 the nominal gain sits 1.4 % below 100 V/V at every
+corner, and the samples within 2.6 %. Section 4.5 gives the terms. The residual offset
+at F is mostly the estimated plate loads, which put about 2 mV on F at zero input. The
+power row of the specification is judged at tt alone.
 
 Figures ``channel_tt.png`` and ``channel_ff_hot.png`` show F and the trim code through
 the nominal channel runs, and ``filter_tt.png`` and ``filter_ff_hot.png`` the filter
@@ -417,24 +426,24 @@ The table gives each drawn cell's area and wiring capacitance from the sign-off 
 ``signoff/rudek_ota.toml``, ``rudek_trim.toml`` and ``rudek_inj.toml`` on commit
 8b4c4cc, with the matching that each cell is drawn with.
 
-===========  ==========  ==========  ===========================================================
+===========  ==========  ===========  ===========================================================
 Cell         Area (um2)  Wiring (fF)  Matching
-===========  ==========  ==========  ===========================================================
-rudek_ota    30,343      1,564       input pair ABBA in 5/1 units with dummies, one well on the
-                                     tail; sinks, CMFB sinks and diodes in one row of 1.5/3
-                                     units; PMOS sources interdigitated in 1/4 units; 116 load
-                                     segments of 0.5/24.143 in one array, R1 and R2 interleaved,
-                                     R6 and R7 interleaved, dummies at both ends; outputs and
-                                     choppers mirrored about one axis
-rudek_trim   24,657      1,915       bit, base and half units (1/8) in a 9 by 9 common-centroid
-                                     array with a dummy ring; MREF1 centred between the halves
-                                     of MREF2; R_b units interleaved with dummies
-rudek_inj    119,084     2,215       794 unit MIMs in 40 by 20 with a dummy ring, the two sides
-                                     in mirrored rows, the eight C_inj units at the centre, a
-                                     Metal5 over Metal4 trim plate for C_inj's share of the
-                                     plate wiring
+===========  ==========  ===========  ===========================================================
+rudek_ota    30,343      1,564        input pair ABBA in 5/1 units with dummies, one well on the
+                                      tail; sinks, CMFB sinks and diodes in one row of 1.5/3
+                                      units; PMOS sources interdigitated in 1/4 units; 116 load
+                                      segments of 0.5/24.143 in one array, R1 and R2 interleaved,
+                                      R6 and R7 interleaved, dummies at both ends; outputs and
+                                      choppers mirrored about one axis
+rudek_trim   24,657      1,915        bit, base and half units (1/8) in a 9 by 9 common-centroid
+                                      array with a dummy ring; MREF1 centred between the halves
+                                      of MREF2; R_b units interleaved with dummies
+rudek_inj    119,084     2,215        794 unit MIMs in 40 by 20 with a dummy ring, the two sides
+                                      in mirrored rows, the eight C_inj units at the centre, a
+                                      Metal5 over Metal4 trim plate for C_inj's share of the
+                                      plate wiring
 total        174,084     5,694
-===========  ==========  ==========  ===========================================================
+===========  ==========  ===========  ===========================================================
 
 The injector holds 68 % of the drawn area, as finding 36 of the design review expected:
 its C_node is large because the input pair's gate load moves with the MOS corner.

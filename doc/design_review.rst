@@ -478,3 +478,10 @@ supply. The findings continue the numbering above.
      - minor
      - Area reported per drawn cell; a smaller input pair is later work.
      - Datasheet, section 5.1: the injector is 119,084 um2 of the 174,084 um2 drawn.
+   * - 37
+     - README and datasheet gave commit c74b0f4's schematic tables as today's (centring
+       fails at ff_hot with the drawn cells), and omitted a trim's temperature hold, F's
+       moves after DONE and the ripple's phase.
+     - minor
+     - Stated where each is read.
+     - Documents only.

@@ -26,8 +26,11 @@ five-bit successive-approximation search trims the OTA tail current until an inj
 The table gives the main figures of the whole run `signoff run signoff/rudek.toml` of
 commit c74b0f4 in a clean clone (`.ci/run` with an empty HOME, `CI=true`), which took
 62 minutes on 8 cores and ended in SIGNOFF OPEN, with every item that failed listed in
-`signoff/pending`. Every figure is from the schematic netlists
-(xschem leaves, estimated wire and plate loads); no block is drawn yet. Where a row
+`signoff/pending`. Every figure is from the schematic netlists of commit c74b0f4
+(xschem leaves, estimated wire and plate loads), before the unit devices and the drawn
+cells of the datasheet's section 5, which moved them: the whole run of commit bead0dd,
+with the drawn cells' extracted wiring, gives 98.16, 98.51 and 97.67 V/V nominal trimmed
+gain at tt, ss_cold and ff_hot. Where a row
 takes mismatch samples, the range over them is given. The corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.08 V, 85 C, passives bcs).
 
@@ -35,7 +38,7 @@ ss_cold (1.08 V, -20 C, passives wcs) and ff_hot (1.08 V, 85 C, passives bcs).
 |---|---|---|---|---|---|
 | Trimmed gain, nominal (channel) | 95 to 105 V/V | 98.59 | 98.63 | 98.60 | met |
 | Trimmed gain, 3 samples (channel) | 95 to 105 V/V | 97.60 to 98.43 | 98.21 to 99.18 | 97.46 to 98.74 | met |
-| Trimmed gain, nominal, centred (channel) | 98 to 102 V/V | 98.59 | 98.63 | 98.60 | met |
+| Trimmed gain, nominal, centred (channel) | 98 to 102 V/V | 98.59 | 98.63 | 98.60 | unmet at ff_hot with the drawn cells (97.67 V/V, whole run of bead0dd) |
 | Selected code, nominal; samples (channel) | reported | 12; 13, 13, 12 | 18; 21, 21, 19 | 14; 14, 14, 14 | |
 | Search time from reset release (channel) | 1.5 ms on the model | 1.404 ms | 1.404 ms | 1.404 ms | recorded |
 | F at DONE against its recording level (channel) | within 0.5 mV | 0.004 mV | 0.036 mV | 0.006 mV | met |
@@ -64,9 +67,9 @@ to its end.
 
 The bias of this landing holds every device in saturation at ff, 85 C and 1.08 V, and its
 cascoded reference keeps the held gain within 1.7 % over the supply range, against 4 % to
-8 % before. DONE now waits for F to settle, and the nominal trimmed gain lies within
-0.4 % of 98.6 V/V at every corner; the datasheet gives the measured terms that keep it
-below 100 V/V. C3 is 0.70 pF, so that the filter's time constant at ss_cold fits the
+8 % before. DONE now waits for F to settle, and on the schematic of commit c74b0f4 the
+nominal trimmed gain lies within 0.4 % of 98.6 V/V at every corner; the datasheet gives
+the measured terms that keep it below 100 V/V. C3 is 0.70 pF, so that the filter's time constant at ss_cold fits the
 search windows. The whole run took 62 minutes on 8 cores, with about 476 CPU minutes of
 simulation, and the datasheet gives the CPU time of each bench.
 
